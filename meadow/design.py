@@ -1,0 +1,147 @@
+import dataclasses
+import tomllib
+from pathlib import Path
+
+
+class DesignError(Exception):
+    pass
+
+
+KINDS = {"nfet", "pfet"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Transistor:
+    name: str
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+    stack: int = 1
+    role: str = ""
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.kind}_g5v0d10v5"
+
+    def instances(self):
+        count = self.stack if self.stack > 1 else self.fingers
+        if count == 1:
+            return [f"X{self.name}"]
+        return [f"X{self.name}_{index + 1}" for index in range(count)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    name: str
+    w: float
+    l: float
+    fingers: int = 1
+    role: str = ""
+
+    model = "sky130_fd_pr__cap_mim_m3_1"
+
+    def instances(self):
+        if self.fingers == 1:
+            return [f"X{self.name}"]
+        return [f"X{self.name}_{index + 1}" for index in range(self.fingers)]
+
+    def farads(self):
+        # kit model: 2 fF/um2 of area plus a fringe that acts as 0.15 um on each side
+        return 2e-15 * (self.w + 0.15) * (self.l + 0.15) * self.fingers
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    cell: str
+    cdet_ff: float
+    ibias_na: float
+    ikrum_na: float
+    devices: dict
+    capacitors: dict
+    source: str
+
+
+def _number(table, key, where, low, high=None):
+    if key not in table:
+        raise DesignError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    if value < low or (high is not None and value > high):
+        raise DesignError(f"{where}: '{key}' = {value} is outside {low} to {high}")
+    return float(value)
+
+
+def _count(table, key, where):
+    value = table.get(key, 1)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DesignError(f"{where}: '{key}' must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def _transistor(name, table):
+    where = f"device {name}"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table")
+    unknown = set(table) - {"kind", "w", "l", "fingers", "stack", "role"}
+    if unknown:
+        raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
+    kind = table.get("kind")
+    if kind not in KINDS:
+        raise DesignError(f"{where}: 'kind' must be one of {sorted(KINDS)}, not {kind!r}")
+    fingers = _count(table, "fingers", where)
+    stack = _count(table, "stack", where)
+    if fingers > 1 and stack > 1:
+        raise DesignError(f"{where}: give either fingers or stack, not both")
+    # thick-oxide limits of the kit's model bins
+    return Transistor(name, kind, _number(table, "w", where, 0.42, 100.0), _number(table, "l", where, 0.5, 20.0),
+                      fingers, stack, str(table.get("role", "")))
+
+
+def _capacitor(name, table):
+    where = f"capacitor {name}"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table")
+    unknown = set(table) - {"w", "l", "fingers", "role"}
+    if unknown:
+        raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
+    return Capacitor(name, _number(table, "w", where, 2.0, 30.0), _number(table, "l", where, 2.0, 30.0),
+                     _count(table, "fingers", where), str(table.get("role", "")))
+
+
+REQUIRED_DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11", "m12", "m13", "m14",
+                    "mpb", "mpn", "mnb", "mkp", "mkl", "mkd", "mpr", "mr"]
+REQUIRED_CAPACITORS = ["cf", "ck"]
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    top = data.get("design")
+    if not isinstance(top, dict):
+        raise DesignError(f"{path}: the [design] table is missing")
+    cell = top.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise DesignError(f"{path}: [design] 'cell' must be a plain name, not {cell!r}")
+
+    devices = {name: _transistor(name, table) for name, table in data.get("device", {}).items()}
+    capacitors = {name: _capacitor(name, table) for name, table in data.get("capacitor", {}).items()}
+    missing = [name for name in REQUIRED_DEVICES if name not in devices]
+    missing += [name for name in REQUIRED_CAPACITORS if name not in capacitors]
+    if missing:
+        raise DesignError(f"{path}: devices missing from the design: {', '.join(missing)}")
+    extra = sorted(set(devices) - set(REQUIRED_DEVICES)) + sorted(set(capacitors) - set(REQUIRED_CAPACITORS))
+    if extra:
+        raise DesignError(f"{path}: devices that the schematic has no place for: {', '.join(extra)}")
+
+    return Design(cell, _number(top, "cdet_ff", "[design]", 0.0, 1000.0), _number(top, "ibias_na", "[design]", 1.0, 10000.0),
+                  _number(top, "ikrum_na", "[design]", 0.1, 1000.0), devices, capacitors, path.as_posix())
