@@ -1,0 +1,228 @@
+Design review
+=============
+
+The plan of the channel (the architecture) was reviewed before any design
+work. Each case was worked step by step with the kit's models and hand
+calculation, and every fault below is shown with the case that makes it fail.
+Rows R1 to R12 come from that review. Rows S1 to S3 come from a second review
+of the plan, worked by hand, for which nothing was simulated.
+
+The last column gives the state of the first cut of the CSA (issue "CSA first
+cut"). A row marked planned has had nothing run for it yet, and the step that
+will cover it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With Rs sized for a 15% share of the ENC, a tenfold Rs gives 142 to
+       185 e- at tt and ss, under the 200 e- row, and the tenfold_rs fault
+       is not caught. A fuller estimate catches it by 5%, at ss only.
+     - high
+     - Rs is the largest value that keeps the ENC penalty within a 10%
+       budget, and the binding row enc_penalty (at most 15%) catches the
+       fault. The fault has two entries (spec:enc and spec:enc_penalty). The
+       sizing pass predicts the ENC at tenfold Rs, and a spec:enc entry that
+       does not fail stays listed with both figures. We do not make the
+       design noisier to catch it (the architecture, section Sign-off and
+       CI).
+     - Planned (step: sizing). Faults tenfold_rs and tenfold_rs_penalty in
+       ``signoff run``, and the tenfold prediction in the sizing report.
+   * - R2
+     - At ss the series white noise (78 to 90 e-), the flicker of M4 (about
+       35 e-) and the Krummenacher parallel noise (107 to 124 e-) add up to
+       137 to 157 e- before the protection, against a target of 150 e- in
+       the plan. The
+       plan's 85 e- left out flicker, the thick-oxide slope factor (n ≈ 2.2),
+       the drain noise of M5 (23% at the plan's first bias), the noise of M1
+       and the division by G_Q.
+     - high
+     - The equation layer carries each of these terms. M5 runs at
+       gm/ID ≈ 2, M4 gets a large gate area and the spare supply current,
+       and the target is ENC ≤ 180 e- at the worst corner (the architecture,
+       section Budgets).
+     - Partly. In the first cut M5 is eleven parallel units of 0.42 µm ×
+       18 µm at about 3.3 µA (gm/ID near 2) and M4 is four parallel fingers
+       of 5 µm × 1 µm at 2.85 µA (gm/ID about 18). ENC has not been
+       measured. Planned: noise bench (step: benches), equation layer against
+       .noise at one point and the agreement proof (step: proof), and
+       spec:enc.
+   * - R3
+     - At cap high C_F is 11.24 fF (14.25 mV/ke- before h), so h1 + h2 must
+       stay at or below 0.21 at ss. With the paper's I_K of 25 nA, ss gives
+       11.31 down to 11.13 mV/ke- as C_in grows from 140 to 160 fF, and
+       extraction only adds to C_in. At ff (cap low, 7.52 fF) G_Q stays at or
+       below 18.75 mV/ke- only for I_K ≥ 4.5 nA.
+     - high
+     - The window is stated as bounds on h at ss and ff with a 5% margin on
+       the extracted netlist. M1 and M2 run in the same inversion as M4, so h
+       tracks temperature, and I_K is the variable that places h. G_Q
+       follows expression (4) of "A front-end channel in 65 nm CMOS for pixel
+       detectors at the HL-LHC experiment upgrades" (the architecture,
+       section Budgets).
+     - Partly. spec:charge_sensitivity at ss and ff is measured by the tran
+       bench in ``signoff run``. M1 and M2 are 0.42 µm × 6 µm at about 10 nA
+       with gm/ID about 17, in the same inversion as M4. Sizing of the h
+       window at every corner is planned (step: sizing).
+   * - R4
+     - The op deck named devices (``@m.xcsa.xm4…[vdsat]``). On the extracted
+       netlist ngspice answers "no such device", the run is void, and
+       supply_current fails at every corner although the block draws about
+       4.2 µA. The loop bench had the same flaw.
+     - high
+     - No sign-off deck names a device, and op prints idd_ua only. Margins
+       come from the sizing pass, ``signoff sim --schematic`` or a listing
+       without names. The loop split is found by connectivity and fails on
+       anything it does not expect.
+     - Done for op. The op bench prints only idd_ua, no sign-off deck names
+       a device, and the first-cut margins come from
+       ``signoff sim --schematic`` listings. Covered by spec:supply_current
+       on the extracted netlist in ``signoff run`` (about 4.17 µA at tt
+       against the 5 µA row). The loop bench and its split script, with a
+       garbled-netlist test, are planned (step: benches).
+   * - R5
+     - CI at 40 min on 8 cores becomes about 80 min on 2 cores, because the
+       parallel part (18 bench runs, 30 mismatch samples, fault copies that
+       rebuild and re-extract) runs four times slower. Noise at every table
+       point would add about 22 min on 2 cores.
+     - high
+     - The budget is set on a 2-core machine at 45 min or less. Noise runs
+       on a coarse subgrid, the full tables run outside CI, mismatch runs on
+       the small-charge transient only, and the configurations run side by
+       side (the architecture, section Sign-off and CI).
+     - Planned (step: CI timing on 2 cores). A timed CI run on a 2-core
+       machine, recorded in the README.
+   * - R6
+     - After a pulse node K droops by Q/C_K and the output undershoots by
+       2 κ_g C_F/C_K of the pulse height. With C_K = 400 fF and κ_g = 0.6
+       that is 2.8%, decaying over about 9 µs. Recovery to 1% then takes
+       11.3 µs against the 1 µs row, and a second pulse in the same run
+       reads up to 28% off.
+     - medium
+     - Undershoot ≤ 0.5% is a sizing constraint, with κ_g ≤ 0.15 and C_K of
+       1 pF to 2 pF of MIM placed over the devices. Recovery is the last
+       exit from the ±1% band, and each charge gets a run of its own.
+     - Partly. C_K is 1.47 pF of MIM (two cap_mim_m3_1 of 19 µm × 19 µm).
+       M3 is a series stack of four pfet_g5v0d10v5 of 0.42 µm × 20 µm (20 µm
+       is the longest L of the model). This gives κ_g of about 0.30 at tt,
+       not the 0.15 asked for. The undershoot is then about 0.38%, inside the 0.5%
+       budget. The tran bench runs each charge in a separate run from a
+       settled baseline. The recovery row is planned (step: benches), since
+       tran.recovery_us is not printed yet.
+   * - R7
+     - With the linear model at ss, I_K = 12.5 nA recovers in 1140 ns and
+       I_K = 20 nA gives 11.65 mV/ke-. Recovery and sensitivity together
+       leave I_K a band of about 15 to 22 nA.
+     - medium
+     - Recovery at ss is a sizing constraint next to the h window, or is
+       listed with its best figure.
+     - Planned (step: sizing). The sizing report, and the stretch row
+       recovery.
+   * - R8
+     - At zero leakage the ENC over I_K = 6.25 to 50 nA moves only 4% to 9%
+       a step, inside the 30% agreement band, so the rank proof can swap two
+       points. At 10 nA the detector's shot noise (about 100 e-) reverses
+       the order.
+     - medium
+     - The rank proof runs at zero leakage with I_K points four times apart
+       (5, 20 and 80 nA). ENC with leakage is a separate stretch figure
+       (enc_leak), as in Section I-C of the paper.
+     - Planned (step: proof). The I_K rank test.
+   * - R9
+     - Tables at three corners cannot check the crossings. The V_REF window
+       is bounded at ss −40 °C and ff 85 °C, 183 mV and 221 mV away from the
+       nearest tabulated VGS, so the margin check finds no table or checks
+       the wrong one. The window of a fixed V_REF with the cascode limit is
+       52 mV, not 90 mV.
+     - medium
+     - Tables at tt, ss, ff, sf and fs, each at −40, 27 and 85 °C inside one
+       model load. The sizing pass fails when a table it needs is missing.
+       V_REF comes from a replica (the architecture, section Baseline
+       reference).
+     - Partly. V_REF comes from a replica (a 100 nA leg into a
+       diode-connected nfet_g5v0d10v5 of 0.42 µm × 16 µm) and is 1.07 V at
+       tt. The first cut was checked by reading device listings by hand at
+       tt, ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C, and only at these
+       process corners. Every saturated device has VDS − VDsat of at least
+       79 mV there. Tables at five corners and three temperatures, and the
+       missing-table test, are planned (step: tables).
+   * - R10
+     - ``make`` writes the views before sign-off, but the datasheet reads
+       the CSA's sign-off report (report.json), which a fresh clone does not
+       have and each run empties.
+     - medium
+     - Symbol, LEF and Verilog-A model go to build/views before sign-off
+       for [[rebuilt]]. The datasheet is written after sign-off and is not a
+       rebuilt view.
+     - Planned (step: views). ``make`` on a fresh clone, and ``make`` with
+       report.json missing, which must stop with a clear error for the
+       datasheet only.
+   * - R11
+     - The case as filed said that nfet_g5v0d10v5 at W = 20 µm, L = 0.5 µm,
+       nf = 4 runs without a Pclm error. Its own deck stops at tt with
+       "Fatal: Pclm = -0.576224 is not positive", so the refused geometry is
+       real. Its second point stands: one refused geometry aborts the whole
+       deck of a model load.
+     - low
+     - The refused geometry is kept. Every geometry is screened before the
+       sweep, refused ones are recorded, and the generator fails clearly when
+       a deck aborts.
+     - Planned (step: tables). A table test with the refused geometry in the
+       grid.
+   * - R12
+     - Start-up of the replica, the boosters and the Krummenacher loop was
+       not worked, because the plan gave no replica circuit.
+     - open
+     - A start-up bench ramps vdd from 0 V in 10 µs at every corner and
+       crossing and requires the output to settle at its baseline. Each loop
+       that needs it gets a start-up path.
+     - Planned (step: startup bench). The replica exists in the first cut,
+       but start-up has not been simulated.
+   * - S1
+     - Selecting a channel on mux4 loads its CSA beyond the 30 fF of cload
+       (discriminator input, multiplexer input and wiring). The selected CSA
+       also drives the switch channel, the shared node with four switch
+       drains, its bus and the buffer input, about 55 fF, and the 5 kΩ
+       switch does not isolate them (5 kΩ × 55 fF = 0.3 ns). C_Z goes from 55
+       to 110 fF, GBP halves and the rise time constant goes from 16 to
+       33 ns. At ss with high capacitors a design at 11.8 mV/ke- falls to
+       about 10.5 mV/ke-, below 11.25 mV/ke-.
+     - high
+     - A small buffer on each CSA output ahead of mux4, with its input
+       capacitance counted inside the 30 fF. The charge sensitivity is
+       checked with the channel selected. The rule is part of the mux4
+       description.
+     - Planned (steps: mux4 and monbuf, neither built). Pending under ``mux4:*``,
+       and under ``csa:*`` for the sensitivity run with the channel selected.
+   * - S2
+     - The monitor buffer has no requirements, bench or sign-off. As an
+       example, 1 µA into 5 pF of pad and probe slews at 0.2 V/µs, so a
+       150 mV pulse needs 0.75 µs while the CSA output returns within about
+       1 µs. A buffer that clips near the 1 V baseline or rings into the
+       probe would pass every check.
+     - medium
+     - The pad load, input range, gain error, settling and stability limits
+       of monbuf are stated. A project bench drives that load from the
+       extracted CSA, mux4 and monbuf at every corner, and monbuf goes
+       through DRC and LVS. The requirements are part of the monbuf
+       description.
+     - Planned (step: monbuf, not built). Pending.
+   * - S3
+     - The crosstalk row leaves the source impedance of the selected channel
+       open. An ideal source leaves only the 5 kΩ of the switch, but the real
+       driver is a CSA with a closed-loop output impedance of about 300 kΩ
+       (gm4 = 2π × 150 MHz × 55 fF = 52 µS, feedback factor 0.065). With
+       1 fF of coupling to the shared node, an ideal-source bench reports
+       about 90 dB and the real channel about 55 dB, which misses the 60 dB
+       row.
+     - medium
+     - The xtalk bench drives the selected input through about 300 kΩ (or
+       through the extracted CSA) and includes the input load of monbuf. The
+       rule is part of the mux4 description.
+     - Planned (step: mux4, not built). Pending under ``mux4:*``.

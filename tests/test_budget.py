@@ -1,0 +1,45 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from meadow import budget
+from meadow import design as designs
+
+
+def test_hand_count_of_the_first_cut(root):
+    design = designs.load(root / "designs" / "csa.toml")
+    parts = budget.branches(design)
+    assert parts["m5"] == pytest.approx(11 * 300e-9)
+    assert parts["m3"] == pytest.approx(design.ikrum_na * 1e-9 / 2)
+    assert budget.supply_current(design) == pytest.approx(4.24e-6, rel=1e-3)
+
+
+def test_unequal_units_are_refused(tmp_path, design_text):
+    path = tmp_path / "csa.toml"
+    path.write_text(design_text.replace("[device.m5]\nkind = \"pfet\"\nw = 0.42\nl = 18.0",
+                                        "[device.m5]\nkind = \"pfet\"\nw = 0.42\nl = 16.0"))
+    with pytest.raises(designs.DesignError, match="equal units"):
+        budget.supply_current(designs.load(path))
+
+
+def test_benches_use_the_design_references(root):
+    design = designs.load(root / "designs" / "csa.toml")
+    for deck in sorted((root / "benches").glob("*.sp")):
+        text = deck.read_text()
+        assert re.search(rf"^ib ibias 0 {design.ibias_na:g}n$", text, re.M), deck.name
+        assert re.search(rf"^ik ikrum 0 {design.ikrum_na:g}n$", text, re.M), deck.name
+
+
+def test_supply_current_agrees_with_the_op_bench(root):
+    # The hand count leaves out the mirrors' channel-length modulation, so a few
+    # percent apart is expected; a factor of 2 or a missed branch is not.
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    result = subprocess.run(["signoff", "sim", "signoff/csa.toml", "op", "--corner", "tt", "--schematic"],
+                            cwd=root, capture_output=True, text=True, timeout=600)
+    match = re.search(r"^op tt: .*\bidd_ua=([-+0-9.eE]+)", result.stdout, re.M)
+    assert match, result.stdout + result.stderr
+    simulated = float(match.group(1)) * 1e-6
+    expected = budget.supply_current(designs.load(root / "designs" / "csa.toml"))
+    assert abs(expected - simulated) / simulated < 0.05
