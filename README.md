@@ -1,0 +1,38 @@
+# Meadow
+
+Meadow sizes a low-noise charge-sensitive amplifier (CSA) for a hybrid-pixel test channel on SKY130 thick-oxide devices at 3.3 V. It renders the CSA's netlist from a design file through Jinja2 templates, writes its layout as Magic Tcl, and signs the cell off with ngspice benches on the extracted netlist. The input pad network (padnet) and the 4:1 monitor multiplexer (mux4) follow once the CSA is signed off.
+
+The first cut of the CSA is hand-sized in designs/csa.toml. The gm/ID tables, the equation layer and the sizing pass that will choose these sizes are not built yet, and signoff/pending lists them with every other open item.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, and runs `signoff run signoff/csa.toml` |
+| `make test` | runs the tests (pytest) |
+
+`make netlist` and `make layout` run the first two steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
+
+## Tools
+
+Meadow needs Python 3.11 with Jinja2, and on PATH ngspice, Magic, Netgen and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
+
+Every package that the specification names is served on this machine, so no substitute is used.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| meadow/ | the package and its templates |
+| designs/ | sizing choices, one TOML file a design |
+| cells/ | generated schematics, each naming the command that wrote it |
+| benches/ | ngspice decks that `signoff` runs |
+| signoff/ | configurations, copies of the locked limits, and the pending list |
+| doc/ | design notes and the design review |
+| tests/ | tests, with cases/ that we write, fixtures/ taken from elsewhere, and faults/ with planted patches |
+
+The limits files under signoff/ are copies of locked files and are never edited here. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
+
+## CI
+
+`bash .ci/run` installs the Python packages it uses, runs `make test`, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
