@@ -67,8 +67,8 @@ will cover it is named.
        detectors at the HL-LHC experiment upgrades" (the architecture,
        section Budgets).
      - Partly. spec:charge_sensitivity at ss and ff is measured by the tran
-       bench in ``signoff run``. M1 and M2 are 0.42 µm × 6 µm at about 10 nA
-       with gm/ID about 17, in the same inversion as M4. Sizing of the h
+       bench in ``signoff run``. M1 and M2 are 0.42 µm × 6 µm at about 15 nA
+       with gm/ID about 16.5, in the same inversion as M4. Sizing of the h
        window at every corner is planned (step: sizing).
    * - R4
      - The op deck named devices (``@m.xcsa.xm4…[vdsat]``). On the extracted
@@ -76,14 +76,15 @@ will cover it is named.
        supply_current fails at every corner although the block draws about
        4.2 µA. The loop bench had the same flaw.
      - high
-     - No sign-off deck names a device, and op prints idd_ua only. Margins
+     - No sign-off deck names a device, and op prints only figures of the
+       cell's pins. Margins
        come from the sizing pass, ``signoff sim --schematic`` or a listing
        without names. The loop split is found by connectivity and fails on
        anything it does not expect.
-     - Done for op. The op bench prints only idd_ua, no sign-off deck names
+     - Done for op. The op bench prints idd_ua and the output baseline, no sign-off deck names
        a device, and the first-cut margins come from
        ``signoff sim --schematic`` listings. Covered by spec:supply_current
-       on the extracted netlist in ``signoff run`` (about 4.17 µA at tt
+       on the extracted netlist in ``signoff run`` (4.20 µA at tt on the schematic
        against the 5 µA row). The loop bench and its split script, with a
        garbled-netlist test, are planned (step: benches).
    * - R5
@@ -110,11 +111,12 @@ will cover it is named.
        exit from the ±1% band, and each charge gets a run of its own.
      - Partly. C_K is 1.47 pF of MIM (two cap_mim_m3_1 of 19 µm × 19 µm).
        M3 is a series stack of four pfet_g5v0d10v5 of 0.42 µm × 20 µm (20 µm
-       is the longest L of the model). This gives κ_g of about 0.30 at tt,
-       not the 0.15 asked for. The undershoot is then about 0.38%, inside the 0.5%
-       budget. The tran bench runs each charge in a separate run from a
-       settled baseline. The recovery row is planned (step: benches), since
-       tran.recovery_us is not printed yet.
+       is the longest L of the model). With I_K = 30 nA this gives κ_g of about 0.26 at
+       tt, not the 0.15 asked for. The undershoot is then about 0.33%,
+       inside the 0.5% budget. The tran bench runs each charge in a separate run from a
+       settled baseline. The tran bench prints tran.recovery_us (0.27 to
+       0.36 µs on the schematic at tt, ss and ff), so the stretch row
+       recovery is measured.
    * - R7
      - With the linear model at ss, I_K = 12.5 nA recovers in 1140 ns and
        I_K = 20 nA gives 11.65 mV/ke-. Recovery and sensitivity together
@@ -146,11 +148,11 @@ will cover it is named.
        V_REF comes from a replica (the architecture, section Baseline
        reference).
      - Partly. V_REF comes from a replica (a 100 nA leg into a
-       diode-connected nfet_g5v0d10v5 of 0.42 µm × 16 µm) and is 1.07 V at
-       tt. The first cut was checked by reading device listings by hand at
-       tt, ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C, and only at these
+       diode-connected nfet_g5v0d10v5 of 0.42 µm × 20 µm) and is 1.11 V at
+       tt. The first cut was checked on ngspice's device listing of the
+       schematic at tt, ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C, and only at these
        process corners. Every saturated device has VDS − VDsat of at least
-       79 mV there. Tables at five corners and three temperatures, and the
+       75 mV there. Tables at five corners and three temperatures, and the
        missing-table test, are planned (step: tables).
    * - R10
      - ``make`` writes the views before sign-off, but the datasheet reads
