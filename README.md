@@ -2,7 +2,7 @@
 
 Meadow sizes a low-noise charge-sensitive amplifier (CSA) for a hybrid-pixel test channel on SKY130 thick-oxide devices at 3.3 V. It renders the CSA's netlist from a design file through Jinja2 templates, writes its layout as Magic Tcl, and signs the cell off with ngspice benches on the extracted netlist. The input pad network (padnet) and the 4:1 monitor multiplexer (mux4) follow once the CSA is signed off.
 
-The first cut of the CSA is hand-sized in designs/csa.toml. The gm/ID tables, the equation layer and the sizing pass that will choose these sizes are not built yet, and signoff/pending lists them with every other open item.
+The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables, the equation layer and the sizing pass that will choose these sizes are not built yet, and signoff/pending lists them with every other open item.
 
 ## Commands
 
