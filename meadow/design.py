@@ -112,7 +112,7 @@ def _capacitor(name, table):
 
 REQUIRED_DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11", "m12", "m13", "m14",
                     "mpb", "mpn", "mnb", "mkp", "mkl", "mkd", "mpr", "mr"]
-REQUIRED_CAPACITORS = ["cf", "ck"]
+REQUIRED_CAPACITORS = ["cf", "ck", "ctail", "cref"]
 
 
 def load(path):
