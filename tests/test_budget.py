@@ -28,8 +28,8 @@ def test_benches_use_the_design_references(root):
     design = designs.load(root / "designs" / "csa.toml")
     for deck in sorted((root / "benches").glob("*.sp")):
         text = deck.read_text()
-        assert re.search(rf"^ib ibias 0 {design.ibias_na:g}n$", text, re.M), deck.name
-        assert re.search(rf"^ik ikrum 0 {design.ikrum_na:g}n$", text, re.M), deck.name
+        assert re.search(rf"^ib ibias 0 (dc )?{design.ibias_na:g}n\b", text, re.M), deck.name
+        assert re.search(rf"^ik ikrum 0 (dc )?{design.ikrum_na:g}n\b", text, re.M), deck.name
 
 
 def test_supply_current_agrees_with_the_op_bench(root):
