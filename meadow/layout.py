@@ -30,11 +30,12 @@ BAR_INSET = 20
 CAP_SHIFT = 730  # capacitor centre left of its cell origin
 CAP_MARGIN = 200  # met3 bottom plate beyond the capacitor
 CAP_TAIL = 1660  # met3 bottom plate beyond the capacitor's right edge
+CAP_CLEAR = 1300  # other met3 from a bottom plate (capm.2b, capm.11)
 
 # HOUSE RULES
 ROW_WIDTH = 46000
-ELEMENT_GAP = 1000
-DUMMY_GAP = 400
+ELEMENT_GAP = 1200
+DUMMY_GAP = 340
 ROW_START = 1000
 TAP_GAP = 400
 TAP_HALF = 205
@@ -186,7 +187,7 @@ class Mim:
 
     @property
     def top_x(self):
-        return self.centre - self.w // 2 - CAP_MARGIN - 300 - 210
+        return self.centre - self.w // 2 - CAP_MARGIN - CAP_CLEAR - 250
 
     @property
     def bottom_x(self):
@@ -194,7 +195,7 @@ class Mim:
 
     @property
     def width(self):
-        return (self.bottom_x + 260) - (self.top_x - 260)
+        return (self.bottom_x + 250 + CAP_CLEAR // 2) - (self.top_x - 250 - CAP_CLEAR // 2)
 
     @property
     def offset(self):
@@ -202,7 +203,7 @@ class Mim:
 
     @property
     def half_height(self):
-        return self.l // 2 + CAP_MARGIN
+        return self.l // 2 + CAP_MARGIN + CAP_CLEAR
 
     def terminals(self):
         return [Terminal(self.top, self.top_x, 0, False, "m4"), Terminal(self.bottom, self.bottom_x, 0, True, "m3")]
@@ -303,7 +304,7 @@ def floorplan(design, text):
     chains = {name: chain(device, fets) for name, device in devices.items()}
     widest = [nanometres(device.l, f"{name} l") + 4 * DIFF_CONTACT for name, device in devices.items()]
     widest.append(3 * (nanometres(devices[INPUT].l, f"{INPUT} l") + 4 * DIFF_CONTACT + DUMMY_GAP))
-    widest += [nanometres(capacitor.w, f"{name} w") + 3380 for name, capacitor in capacitors.items()]
+    widest += [Mim(name, "", nanometres(capacitor.w, f"{name} w"), 0, "", "").width for name, capacitor in capacitors.items()]
     limit = max(ROW_WIDTH, max(widest) + ROW_START)
 
     caps = []
@@ -498,7 +499,7 @@ def via2(found, x, y):
 
 
 def via3(found, x, y):
-    found += [("m3", x - 210, y - 210, x + 210, y + 210), ("m4", x - 165, y - 165, x + 165, y + 165),
+    found += [("m3", x - 250, y - 250, x + 250, y + 250), ("m4", x - 165, y - 165, x + 165, y + 165),
               ("via3", x - 160, y - 160, x + 160, y + 160)]
 
 
