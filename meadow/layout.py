@@ -24,7 +24,6 @@ FINISHED = "LAYOUT FINISHED"
 DIFF_CONTACT = 145  # gate edge to diffusion contact centre
 POLY_CONTACT = {"nfet": 275, "pfet": 320}  # gate edge to poly contact centre
 POLY_END = 165  # poly contact centre to poly end
-STRIP_HALF = 115  # met1 on a diffusion contact
 BAR_HALF = 115  # met1 on a poly contact
 BAR_INSET = 20
 CAP_SHIFT = 730  # capacitor centre left of its cell origin
@@ -33,10 +32,11 @@ CAP_TAIL = 1660  # met3 bottom plate beyond the capacitor's right edge
 CAP_CLEAR = 1300  # other met3 from a bottom plate (capm.2b, capm.11)
 
 # HOUSE RULES
-ROW_WIDTH = 46000
-ELEMENT_GAP = 1200
-DUMMY_GAP = 340
+ROW_WIDTH = 60000
+ELEMENT_GAP = 1200  # keeps the generated HVI of neighbours 0.7 um apart (hvi.2a)
+DUMMY_GAP = 340  # merges the HVI of a device and its dummy instead
 ROW_START = 1000
+ROW_END = 500
 TAP_GAP = 400
 TAP_HALF = 205
 TRACK_PITCH = 700
@@ -114,7 +114,7 @@ class Terminal:
     x: int
     y: int  # relative to the row centre
     up: bool
-    via: str  # "strip", "bar" or "m3"
+    via: str  # "strip", "bar", "tap", "m3" or "m4"
 
 
 @dataclasses.dataclass
@@ -127,6 +127,7 @@ class Mos:
     nodes: list
     gate: str
     x: int = 0  # centre, set by placement
+    offset = 0
 
     @property
     def nf(self):
@@ -280,7 +281,7 @@ def pack(elements, kind, group, limit, rows=None):
             rows.append(row)
         x = row.x1 + ELEMENT_GAP
         for part in element:
-            part.x = x + part.width // 2 + getattr(part, "offset", 0)
+            part.x = x + part.width // 2 + part.offset
             row.elements.append(part)
             x += part.width + DUMMY_GAP
         row.x1 = x - DUMMY_GAP
@@ -380,8 +381,12 @@ def route(ports, rows):
     count = {}
     for *_, terminal in terminals:
         count[terminal.net] = count.get(terminal.net, 0) + 1
+    # an inner node of a stack is met once and needs no wire
     wired = [item for item in terminals if count[item[3].net] > 1 or item[3].net in ports]
 
+    # Gates are wired up into the lower half of the channel above their row and
+    # diffusions down into the upper half of the one below, so no two drops in a
+    # channel overlap and a channel never needs more than one track per net and half.
     tracks = {}
     for index, row, element, terminal in wired:
         channel = index + 1 if terminal.up else index
@@ -404,8 +409,6 @@ def layout_plan(design):
 class Plan:
     def __init__(self, cell, ports, rows):
         self.cell, self.ports, self.rows = cell, ports, rows
-        nets = sorted({terminal.net for row in rows for element in row.elements for terminal in element.terminals()}
-                      | {SUPPLIES[row.kind] for row in rows if row.tapped})
         _, tracks = route(ports, rows)
         per_net = {}
         for track in tracks.values():
@@ -416,9 +419,8 @@ class Plan:
         for row in rows:
             for element in row.elements:
                 element.x += self.bus
-            row.x0, row.x1 = self.bus, row.x1 + self.bus + 500
+            row.x0, row.x1 = self.bus, row.x1 + self.bus + ROW_END
         self.wired, self.tracks = route(ports, rows)
-        self.nets = nets
         self.stack()
 
     def stack(self):
