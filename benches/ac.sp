@@ -4,7 +4,7 @@ CSA open-loop gain with the loop closed at DC
 xdut in out ibias ikrum vdd 0 csa
 vdd vdd 0 {vdd}
 ib ibias 0 300n
-ik ikrum 0 30n
+ik ikrum 0 20n
 cd in 0 {cdet}
 cl out 0 {cload}
 iin 0 in dc 0 ac 1

@@ -2,7 +2,7 @@ CSA output noise and ENC without the pad network
 xdut in out ibias ikrum vdd 0 csa
 vdd vdd 0 {vdd}
 ib ibias 0 300n
-ik ikrum 0 30n
+ik ikrum 0 20n
 cd in 0 {cdet}
 cl out 0 {cload}
 

@@ -2,7 +2,7 @@ CSA start-up with vdd ramped from 0 V in 10 us
 xdut in out ibias ikrum vdd 0 csa
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 ib ibias 0 dc 300n pwl(0 0 10u 300n)
-ik ikrum 0 dc 30n pwl(0 0 10u 30n)
+ik ikrum 0 dc 20n pwl(0 0 10u 20n)
 cd in 0 {cdet}
 cl out 0 {cload}
 

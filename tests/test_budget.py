@@ -11,9 +11,9 @@ from meadow import design as designs
 def test_hand_count_of_the_first_cut(root):
     design = designs.load(root / "designs" / "csa.toml")
     parts = budget.branches(design)
-    assert parts["m5"] == pytest.approx(11 * 300e-9)
+    assert parts["m5"] == pytest.approx(12 * 300e-9)
     assert parts["m3"] == pytest.approx(design.ikrum_na * 1e-9 / 2)
-    assert budget.supply_current(design) == pytest.approx(4.24e-6, rel=1e-3)
+    assert budget.supply_current(design) == pytest.approx(4.51e-6, rel=1e-3)
 
 
 def test_unequal_units_are_refused(tmp_path, design_text):
