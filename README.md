@@ -19,6 +19,22 @@ Meadow needs Python 3.11 with Jinja2, and on PATH ngspice, Magic, Netgen and `si
 
 Every package that the specification names is served on this machine, so no substitute is used.
 
+## Benches
+
+Each bench is a plain ngspice deck in benches/ that instantiates the cell by name and prints "name = number". `signoff` runs them on the extracted netlist at tt, ss and ff, and `signoff sim signoff/csa.toml BENCH --corner C --schematic` runs one on the schematic.
+
+| Bench | What it measures | Figures |
+|---|---|---|
+| op | operating point, current of the vdd source with both references | idd_ua, baseline_v |
+| ac | -v(out)/v(in) with an AC current into `in` and the loop closed | gain_db, gbp_mhz |
+| tran | 1 ke- and 4 ke- pulses, each in its own run, then 10 ke- | gain_mv_per_ke, peaking_ns, recovery_us |
+| leak | output at zero and at 10 nA drawn from `in` | shift_mv |
+| noise | .noise at `out` from 1 Hz to 10 GHz over G_Q from a 1 ke- pulse, without the pad network | output_noise_uv, enc_bare_e |
+| loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py) | pm_deg, fc_mhz |
+| startup | vdd, ibias and ikrum ramped from zero in 10 us | settle_us, final_mv |
+
+No deck names a device, because extraction renumbers them. The startup bench feeds no row, so `signoff run` skips it and it is run with `signoff sim`.
+
 ## Layout of the repository
 
 | Folder | Contents |
