@@ -20,10 +20,12 @@ FINISHED = "LAYOUT FINISHED"
 
 # GENERATOR GEOMETRY
 # Lengths are integer nanometres. These follow the kit's Magic generator for
-# the g5v0d10v5 devices drawn with guard 0, and must change with it.
+# the g5v0d10v5 devices drawn with guard 0 and botc 0, and must change with it.
 DIFF_CONTACT = 145  # gate edge to diffusion contact centre
 POLY_CONTACT = {"nfet": 275, "pfet": 320}  # gate edge to poly contact centre
 POLY_END = 165  # poly contact centre to poly end
+POLY_CAP = 130  # poly beyond the diffusion at the end without a contact
+LOW_SHIFT = {"nfet": 155, "pfet": 180}  # cell origin above the diffusion centre with no bottom gate contact
 BAR_HALF = 115  # met1 on a poly contact
 BAR_INSET = 20
 CAP_SHIFT = 730  # capacitor centre left of its cell origin
@@ -43,6 +45,10 @@ TRACK_PITCH = 700
 TRACK_HALF = 170
 TRACK_MARGIN = 500
 TRUNK_PITCH = 800
+SPINE_CLEAR = 420  # met2 centre to centre, 280 nm wide with 140 nm spacing
+SPINE_SPACE = 140
+SPINE_STEP = 50
+SPINE_REACH = 5000
 WELL_MARGIN = 600
 CHANNEL_MIN = 1000
 WELL_CHANNEL = 3500
@@ -53,6 +59,7 @@ RING_CORNER = 500
 SUPPLIES = {"nfet": "vss", "pfet": "vdd"}
 PAIR = ("m1", "m2")
 INPUT = "m4"
+OUTPUT = "out"
 
 FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_g5v0d10v5)\s")
 MIM = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s")
@@ -114,7 +121,7 @@ class Terminal:
     x: int
     y: int  # relative to the row centre
     up: bool
-    via: str  # "strip", "bar", "tap", "m3" or "m4"
+    via: str  # "strip", "bar", "m3" or "m4"
 
 
 @dataclasses.dataclass
@@ -127,6 +134,7 @@ class Mos:
     nodes: list
     gate: str
     x: int = 0  # centre, set by placement
+    rise: tuple = ()  # nets whose strips are wired up instead of down
     offset = 0
 
     @property
@@ -145,6 +153,10 @@ class Mos:
     def half_height(self):
         return self.w // 2 + POLY_CONTACT[self.kind] + POLY_END
 
+    @property
+    def low(self):
+        return self.w // 2 + POLY_CAP
+
     def strip_x(self, index):
         return self.x + (2 * index - self.nf) * self.pitch // 2
 
@@ -156,7 +168,9 @@ class Mos:
         return self.w // 2 + POLY_CONTACT[self.kind]
 
     def terminals(self):
-        found = [Terminal(net, self.strip_x(index), 0, False, "strip") for index, net in enumerate(self.nodes)]
+        # a strip may only rise where its drop clears the gate via
+        up = self.pitch // 2 >= SPINE_CLEAR
+        found = [Terminal(net, self.strip_x(index), 0, up and net in self.rise, "strip") for index, net in enumerate(self.nodes)]
         found.append(Terminal(self.gate, self.gate_x(0), self.bar_y, True, "bar"))
         return found
 
@@ -169,7 +183,7 @@ class Mos:
 
     def place(self, y):
         cells = " ".join(self.instances)
-        return f"place_mos {self.name} {{{cells}}} {self.kind} {um(self.w)} {um(self.l)} {self.nf} {um(self.x)} {um(y)}"
+        return f"place_mos {self.name} {{{cells}}} {self.kind} {um(self.w)} {um(self.l)} {self.nf} {um(self.x)} {um(y + LOW_SHIFT[self.kind])}"
 
 
 @dataclasses.dataclass
@@ -181,6 +195,7 @@ class Mim:
     top: str
     bottom: str
     x: int = 0
+    flip: bool = False  # top plate wired up, bottom plate down
 
     @property
     def centre(self):
@@ -206,8 +221,12 @@ class Mim:
     def half_height(self):
         return self.l // 2 + CAP_MARGIN + CAP_CLEAR
 
+    @property
+    def low(self):
+        return self.half_height
+
     def terminals(self):
-        return [Terminal(self.top, self.top_x, 0, False, "m4"), Terminal(self.bottom, self.bottom_x, 0, True, "m3")]
+        return [Terminal(self.top, self.top_x, 0, self.flip, "m4"), Terminal(self.bottom, self.bottom_x, 0, not self.flip, "m3")]
 
     def shapes(self, y):
         plate = self.centre - self.w // 2 + CAP_MARGIN
@@ -233,12 +252,16 @@ class Row:
         return max(element.half_height for element in self.elements)
 
     @property
+    def low(self):
+        return max(element.low for element in self.elements)
+
+    @property
     def tapped(self):
         return self.kind != "mim"
 
     @property
     def below(self):
-        return self.half_height + (TAP_GAP + 2 * TAP_HALF if self.tapped else 0)
+        return self.low + (TAP_GAP + 2 * TAP_HALF if self.tapped else 0)
 
     @property
     def above(self):
@@ -246,7 +269,7 @@ class Row:
 
     @property
     def tap_y(self):
-        return self.y - self.half_height - TAP_GAP - TAP_HALF
+        return self.y - self.low - TAP_GAP - TAP_HALF
 
 
 def mos(name, instances, device, nodes, gate):
@@ -321,45 +344,185 @@ def floorplan(design, text):
     kinds = {devices[name].kind for name in PAIR}
     if len(kinds) != 1:
         raise LayoutError("the pair devices must be of one kind")
+    fold = signal(chains[INPUT][0], devices[INPUT].kind)
+    if fold is None:
+        raise LayoutError(f"device {INPUT}: its drain is a supply")
+    placed = set(guarded)
+
+    # OUTPUT BRANCH
+    # The nfets on the output and on its cascode node share the input row, so out and that node stay local.
+    branch = [name for name, device in devices.items()
+              if name not in placed and device.kind == devices[INPUT].kind and OUTPUT in chains[name][0]]
+    inner = {net for name in branch for net in chains[name][0]} - {OUTPUT, *SUPPLIES.values()}
+    branch += [name for name, device in devices.items() if name not in placed | set(branch)
+               and device.kind == devices[INPUT].kind and inner & {*chains[name][0], chains[name][1]}]
+    placed |= set(branch)
+    feedback = [cap for cap in caps if {cap.top, cap.bottom} == {"in", OUTPUT}]
+    for cap in feedback:
+        cap.flip = cap.top == "in"
+
+    # FOLD COLUMN
+    folded = [name for name, device in devices.items()
+              if name not in placed and (fold in chains[name][0] or chains[name][1] == fold)]
+    placed |= set(folded)
+    single = [name for name in folded if len(chains[name][0]) <= 2]
+    single.sort(key=lambda name: fold not in chains[name][0])
+    sources = [name for name in folded if name not in single]
+
     rows = []
 
-    # INPUT DEVICE
-    device = devices[INPUT]
-    spare = limit - ROW_START - 2 * (DUMMY_GAP + nanometres(device.l, f"{INPUT} l") + 4 * DIFF_CONTACT)
-    for part in chunks(device, *chains[INPUT], spare):
-        left, right = dummy(f"{part.name}_dummy_left", part), dummy(f"{part.name}_dummy_right", part)
-        rows += pack([[left, part, right]], device.kind, "ring", limit, [])
+    # OTHER DEVICES ON THE INPUT
+    # A stack on the input folds back and forth over rows, with its input end on the left of the top
+    # row, where it rises straight into the pair's channel.
+    extra = {"nfet": [], "pfet": []}
+    for name in sorted(guarded - set(PAIR) - {INPUT}):
+        parts = chunks(devices[name], *chains[name], limit - ROW_START)
+        if parts[-1].nodes[-1] == "in":
+            parts = [mirrored(part) for part in parts[::-1]]
+        for number, part in enumerate(parts):
+            if number % 2:
+                mirrored(part)
+            if "in" in part.nodes:
+                part.rise = ("in",)
+        extra[devices[name].kind] += [[part] for part in parts[::-1]]
+    guarded_caps = [[cap] for cap in caps if "in" in (cap.top, cap.bottom) and cap not in feedback]
+    stack_rows = pack(extra["pfet"], "pfet", "ring", limit, []) if extra["pfet"] else []
+    rows += stack_rows
+    rows += pack(guarded_caps, "mim", "ring", limit, [])
+    if extra["nfet"]:
+        rows += pack(extra["nfet"], "nfet", "ring", limit, [])
 
     # PAIR
     first, second = (chunks(devices[name], *chains[name], 0) for name in PAIR)
     array = interleave(first, second)
+    # The shared source rises to the channel above, so that no drop runs beside the input strips' drops.
+    common = set(first[0].nodes) & set(second[0].nodes)
+    for number, element in enumerate(array):
+        inward = [net for net in element.nodes if net not in common]
+        if inward:
+            flipped(element, inward[0], number < len(array) / 2)
+        element.rise = tuple(common)
     array = [dummy(f"{PAIR[0]}_dummy_left", first[0])] + array + [dummy(f"{PAIR[1]}_dummy_right", second[0])]
-    pair_rows = pack([array], kinds.pop(), "ring", limit, [])
-    rows += pair_rows
+    pair_row = pack([array], kinds.pop(), "ring", limit, [])[0]
+    rows.append(pair_row)
 
-    # OTHER DEVICES ON THE INPUT
-    extra = {"nfet": [], "pfet": []}
-    for name in sorted(guarded - set(PAIR) - {INPUT}):
-        for part in chunks(devices[name], *chains[name], limit - ROW_START):
-            extra[devices[name].kind].append([part])
-    guarded_caps = [[cap] for cap in caps if "in" in (cap.top, cap.bottom)]
-    if extra["nfet"]:
-        rows += pack(extra["nfet"], "nfet", "ring", limit, [])
-    rows += pack(guarded_caps, "mim", "ring", limit, [])
-    if extra["pfet"]:
-        rows += pack(extra["pfet"], "pfet", "ring", limit, [])
+    # INPUT DEVICE
+    device = devices[INPUT]
+    spare = limit - ROW_START - 2 * (DUMMY_GAP + nanometres(device.l, f"{INPUT} l") + 4 * DIFF_CONTACT)
+    parts = chunks(device, *chains[INPUT], spare)
+    input_rows = []
+    for number, part in enumerate(parts):
+        left, right = dummy(f"{part.name}_dummy_left", part), dummy(f"{part.name}_dummy_right", part)
+        group = [[left, part, right]]
+        if number == len(parts) - 1:
+            before = [[cap] for cap in feedback]
+            before += [[part] for name in branch if OUTPUT in chains[name][0] for part in centred(devices[name], *chains[name], OUTPUT)]
+            after = [[part] for name in branch if OUTPUT not in chains[name][0] for part in centred(devices[name], *chains[name])]
+            group = before + group + after
+        input_rows += pack(group, device.kind, "ring", 10 * limit, [])
+    rows += input_rows
+
+    # FOLD DEVICES
+    column = []
+    for kind in ("pfet", "nfet"):
+        near = [name for name in single if devices[name].kind == kind]
+        if near:
+            elements = [facing(mos(name, devices[name].instances(), devices[name], *chains[name]), fold, name == near[0]) for name in near]
+            column += pack([[element] for element in elements], kind, "main", 10 * limit, [])
+    for name in sources:
+        for part in centred(devices[name], *chains[name]):
+            column += pack([[part]], devices[name].kind, "main", 10 * limit, [])
+
+    # ALIGNMENT
+    # The fold devices line up on one column above the input device. The pair's first input strip
+    # sits under the feedback capacitor's top plate terminal, and the input end of a stack under that.
+    anchors = [anchor(row, fold) for row in input_rows[-1:] + column]
+    for row, x in zip(input_rows[-1:] + column, anchors):
+        shift(row, anchors[0] - x)
+    inputs = [terminal.x for element in pair_row.elements for terminal in element.terminals() if terminal.net == "in"]
+    tops = [cap.top_x for cap in feedback if cap.top == "in"]
+    outputs = [terminal.x for element in input_rows[-1].elements for terminal in element.terminals() if terminal.net == OUTPUT]
+    if inputs and tops:
+        shift(pair_row, tops[0] - min(inputs))
+    elif outputs:
+        middle = len(pair_row.elements) // 2
+        shift(pair_row, (min(outputs) + max(outputs) - pair_row.elements[middle - 1].x - pair_row.elements[middle].x) // 2)
+    inputs = [terminal.x for element in pair_row.elements for terminal in element.terminals() if terminal.net == "in"]
+    ends = [terminal.x for row in stack_rows for element in row.elements for terminal in element.terminals() if terminal.net == "in"]
+    if inputs and ends:
+        for row in stack_rows:
+            shift(row, min(inputs) - min(ends))
+    everything = rows + column
+    left = min(element.x - element.offset - element.width // 2 for row in everything for element in row.elements)
+    for row in everything:
+        shift(row, ROW_START - left)
+        row.x1 = max(element.x - element.offset + element.width // 2 for element in row.elements)
 
     # REST
-    for kind in ("nfet", "pfet"):
+    main = list(column)
+    for kind in ("pfet", "nfet"):
         parts = []
         for name, device in devices.items():
-            if name not in guarded and device.kind == kind:
+            if name not in placed and device.kind == kind:
                 parts += [[part] for part in chunks(device, *chains[name], limit - ROW_START)]
         parts.sort(key=lambda element: -element[0].width)
-        rows += pack(parts, kind, "main", limit, [])
-    rows += pack(sorted(([cap] for cap in caps if "in" not in (cap.top, cap.bottom)), key=lambda element: -element[0].width),
+        main = pack(parts, kind, "main", limit, main) if kind == "pfet" else main + pack(parts, kind, "main", limit, [])
+    main += pack(sorted(([cap] for cap in caps if "in" not in (cap.top, cap.bottom)), key=lambda element: -element[0].width),
                  "mim", "main", limit, [])
-    return ports, rows
+    return ports, rows + main, (fold, OUTPUT, "in")
+
+
+def shift(row, distance):
+    for element in row.elements:
+        element.x += distance
+    row.x1 += distance
+
+
+def signal(nodes, kind):
+    found = [net for net in nodes if net != SUPPLIES[kind]]
+    return found[0] if found else None
+
+
+def centred(device, nodes, gate, facing=None):
+    """Split parallel fingers into pairs that share one strip on the signal net, with the supply on the outer strips."""
+    if device.stack > 1 or device.fingers < 2:
+        element = mos(device.name, device.instances(), device, nodes, gate)
+        return [element if facing is None else flipped(element, facing, False)]
+    inner = signal(nodes, device.kind) or nodes[0]
+    outer = nodes[1] if inner == nodes[0] else nodes[0]
+    instances = device.instances()
+    found = []
+    for start in range(0, len(instances), 2):
+        group = instances[start:start + 2]
+        found.append(mos(f"{device.name}_{len(found)}", group, device, [outer, inner, outer][:len(group) + 1], gate))
+    return found
+
+
+def mirrored(element):
+    element.nodes, element.instances = element.nodes[::-1], element.instances[::-1]
+    return element
+
+
+def flipped(element, net, right):
+    if element.nf == 1 and (element.nodes[-1] == net) != right:
+        element.nodes = element.nodes[::-1]
+    return element
+
+
+def facing(element, net, right):
+    return flipped(element, net, right) if net in element.nodes else element
+
+
+def anchor(row, fold):
+    """The x where the fold column crosses a row: on a fold strip, or in the gap right of the first element."""
+    first = row.elements[0]
+    for element in row.elements:
+        strips = [element.strip_x(index) for index, net in enumerate(element.nodes) if net == fold] if isinstance(element, Mos) else []
+        if strips and element.nf > 1:
+            return min(strips, key=lambda x: abs(x - element.x))
+        if strips:
+            return element.x + element.width // 2 + ELEMENT_GAP // 2
+    return first.x
 
 
 # ROUTING
@@ -372,12 +535,31 @@ class Track:
     y: int = 0
 
 
+def tied(row, element, terminal):
+    """Whether a terminal on the row's supply is strapped to the row's tap instead of being routed."""
+    if not row.tapped or not isinstance(element, Mos) or terminal.net != SUPPLIES[row.kind]:
+        return False
+    return terminal.via == "strip" or not element.instances
+
+
+def ties(row, element):
+    found = []
+    supply = SUPPLIES[row.kind]
+    strips = [element.strip_x(index) for index, net in enumerate(element.nodes) if net == supply]
+    for x in strips:
+        found.append(("m1", x - 130, row.tap_y, x + 130, row.y))
+    if not element.instances and strips:
+        # dummy gate, over to its outer strip
+        x = strips[0] if element.x < row.elements[len(row.elements) // 2].x else strips[-1]
+        top = row.y + element.bar_y
+        found += [("m1", min(x, element.gate_x(0)) - 130, top - BAR_HALF, max(x, element.gate_x(0)) + 130, top + BAR_HALF),
+                  ("m1", x - 130, row.y, x + 130, top)]
+    return found
+
+
 def route(ports, rows):
     terminals = [(index, row, element, terminal) for index, row in enumerate(rows)
-                 for element in row.elements for terminal in element.terminals()]
-    for index, row in enumerate(rows):
-        if row.tapped:
-            terminals.append((index, row, None, Terminal(SUPPLIES[row.kind], row.x0 + 400, None, False, "tap")))
+                 for element in row.elements for terminal in element.terminals() if not tied(row, element, terminal)]
     count = {}
     for *_, terminal in terminals:
         count[terminal.net] = count.get(terminal.net, 0) + 1
@@ -402,19 +584,34 @@ def layout_plan(design):
         text = netlist.render(design, "meadow layout")
     except jinja2.TemplateError as error:
         raise LayoutError(f"the design does not render as a netlist: {error}") from None
-    ports, rows = floorplan(design, text)
-    return Plan(design.cell, ports, rows)
+    ports, rows, signals = floorplan(design, text)
+    return Plan(design.cell, ports, rows, signals)
 
 
 class Plan:
-    def __init__(self, cell, ports, rows):
-        self.cell, self.ports, self.rows = cell, ports, rows
-        _, tracks = route(ports, rows)
+    def __init__(self, cell, ports, rows, signals=()):
+        self.cell, self.ports, self.rows, self.signals = cell, ports, rows, signals
+        self.wired, self.tracks = route(ports, rows)
+        self.skip = set()
+        self.stack()
+        spines = self.spines()
+
+        # Tracks that would only join their spine take no slot, provided the spines stay where they were.
+        self.trunk_x = spines
+        skip = {key for key, track in self.tracks.items() if self.bare(track)}
+        if skip:
+            self.skip = skip
+            self.stack()
+            if self.spines() != spines:
+                self.skip = set()
+                self.stack()
+
         per_net = {}
-        for track in tracks.values():
+        for track in self.tracks.values():
             per_net.setdefault(track.net, []).append(track)
-        self.trunked = sorted(net for net, found in per_net.items() if len(found) > 1 or net == "vss")
-        self.trunk_x = {net: index * TRUNK_PITCH for index, net in enumerate(self.trunked)}
+        supplies = {SUPPLIES[row.kind] for row in rows if row.tapped} | {"vss"}
+        self.trunked = sorted(net for net, found in per_net.items() if len(found) > 1 and net not in spines)
+        self.trunked = sorted(set(self.trunked) | supplies)
         self.bus = len(self.trunked) * TRUNK_PITCH + ROW_START
         for row in rows:
             for element in row.elements:
@@ -422,16 +619,92 @@ class Plan:
             row.x0, row.x1 = self.bus, row.x1 + self.bus + ROW_END
         self.wired, self.tracks = route(ports, rows)
         self.stack()
+        self.trunk_x = {net: index * TRUNK_PITCH for index, net in enumerate(self.trunked)}
+        self.trunk_x |= {net: x + self.bus for net, x in spines.items()}
+
+    def span(self, net):
+        ys = [track.y for track in self.tracks.values() if track.net == net]
+        ys += [row.tap_y for row in self.rows if row.tapped and SUPPLIES[row.kind] == net]
+        if net == "vss" and any(row.group == "ring" for row in self.rows):
+            ys.append(self.ring()[1])
+        return min(ys), max(ys)
+
+    def bare(self, track):
+        # a track whose drops all sit on the spine is left out, as its met3 would fall under the minimum area
+        return set(track.xs) == {self.trunk_x.get(track.net)}
+
+    def drops(self):
+        index_of = {id(row): index for index, row in enumerate(self.rows)}
+        found = []
+        for _, row, element, terminal in self.wired:
+            index = index_of[id(row)]
+            channel = index + 1 if terminal.up else index
+            track = self.tracks[terminal.net, channel, not terminal.up]
+            y = row.y + terminal.y - (BAR_HALF - 130 if terminal.via == "bar" else 0)
+            found.append((terminal, y, track))
+        return found
+
+    def spines(self):
+        """Pick a local met2 spine for every signal or bias net that spans channels, clear of other met2."""
+        per_net = {}
+        for track in self.tracks.values():
+            per_net.setdefault(track.net, []).append(track)
+        walls = [(terminal.net, terminal.x, min(y, track.y) - 190, max(y, track.y) + 190) for terminal, y, track in self.drops()]
+        bodies = []
+        for row in self.rows:
+            for element in row.elements:
+                own = {}
+                for terminal in element.terminals():
+                    own.setdefault(terminal.net, set()).add(terminal.x)
+                bodies.append((element.x - element.offset - element.width // 2, element.x - element.offset + element.width // 2,
+                               row.y - element.low, row.y + element.half_height, own))
+        nets = [net for net, found in per_net.items() if len(found) > 1 and net not in SUPPLIES.values()]
+        nets.sort(key=lambda net: (net not in self.signals, -len(per_net[net]), net))
+        found = {}
+        for net in nets:
+            tracks = per_net[net]
+            low, high = min(track.y for track in tracks) - 250, max(track.y for track in tracks) + 250
+            own = sorted({x for track in tracks for x in track.xs})
+            grid = range((own[0] - SPINE_REACH) // SPINE_STEP * SPINE_STEP, own[-1] + SPINE_REACH, SPINE_STEP)
+
+            def cost(x):
+                return sum(max(0, min(track.xs) - x) + max(0, x - max(track.xs)) for track in tracks)
+
+            def clear(x):
+                for other, wall_x, bottom, top in walls:
+                    if top + SPINE_SPACE <= low or high + SPINE_SPACE <= bottom:
+                        continue
+                    if other == net and wall_x == x:
+                        continue
+                    if abs(wall_x - x) < SPINE_CLEAR:
+                        return False
+                # a spine crosses a device or capacitor only on one of its own terminals
+                for left, right, bottom, top, own in bodies:
+                    if top <= low or high <= bottom or x + SPINE_SPACE <= left or right <= x - SPINE_SPACE:
+                        continue
+                    if x not in own.get(net, ()):
+                        return False
+                return True
+
+            middle = own[len(own) // 2]
+            for x in sorted({*own, *grid}, key=lambda x: (cost(x), abs(x - middle))):
+                if x >= ROW_START // 2 and clear(x):
+                    found[net] = x
+                    walls.append((net, x, low, high))
+                    break
+        return found
 
     def stack(self):
         rows, channels = self.rows, len(self.rows) + 1
-        halves = {(channel, upper): [track for track in self.tracks.values() if (track.channel, track.upper) == (channel, upper)]
+        halves = {(channel, upper): [track for key, track in self.tracks.items()
+                                     if (track.channel, track.upper) == (channel, upper) and key not in self.skip]
                   for channel in range(channels) for upper in (False, True)}
+        slots = {key: self.slots(found) for key, found in halves.items()}
         heights = []
         for channel in range(channels):
             below = rows[channel - 1] if channel > 0 else None
             above = rows[channel] if channel < len(rows) else None
-            used = len(halves[channel, False]) + len(halves[channel, True])
+            used = sum(len(slots[channel, upper]) for upper in (False, True))
             height = max(CHANNEL_MIN, used * TRACK_PITCH + 2 * TRACK_MARGIN)
             if below is None or above is None or below.group != above.group:
                 height = max(height, RING_CHANNEL)
@@ -442,16 +715,33 @@ class Plan:
         y = 0
         for channel in range(channels):
             bottom, top = y, y + heights[channel]
-            for number, track in enumerate(sorted(halves[channel, False], key=lambda track: track.net)):
-                track.y = bottom + TRACK_MARGIN + number * TRACK_PITCH + TRACK_PITCH // 2
-            for number, track in enumerate(sorted(halves[channel, True], key=lambda track: track.net)):
-                track.y = top - TRACK_MARGIN - number * TRACK_PITCH - TRACK_PITCH // 2
+            for number, track in enumerate(slots[channel, False]):
+                if track:
+                    track.y = bottom + TRACK_MARGIN + number * TRACK_PITCH + TRACK_PITCH // 2
+            for number, track in enumerate(slots[channel, True]):
+                if track:
+                    track.y = top - TRACK_MARGIN - number * TRACK_PITCH - TRACK_PITCH // 2
+            for key in self.skip:
+                if key[1] == channel:
+                    track = self.tracks[key]
+                    track.y = top - TRACK_MARGIN - TRACK_PITCH // 2 if track.upper else bottom + TRACK_MARGIN + TRACK_PITCH // 2
             self.channels.append((bottom, top))
             if channel < len(rows):
                 rows[channel].y = top + rows[channel].below
                 y = rows[channel].y + rows[channel].above
         self.height = y
         self.width = max(row.x1 for row in rows)
+
+    def slots(self, tracks):
+        # Signal tracks take the slots nearest their row, and a free slot parts a signal track from
+        # the next track where the two run side by side.
+        found = []
+        for track in sorted(tracks, key=lambda track: (track.net not in self.signals, track.net)):
+            last = found[-1] if found else None
+            if last and last.net in self.signals and min(track.xs) <= max(last.xs) + TRACK_PITCH and min(last.xs) <= max(track.xs) + TRACK_PITCH:
+                found.append(None)
+            found.append(track)
+        return found
 
     def ring(self):
         inside = [index for index, row in enumerate(self.rows) if row.group == "ring"]
@@ -518,6 +808,9 @@ def shapes(plan):
     for row in plan.rows:
         if row.tapped:
             strip(found, *CONTACTS[row.kind], row.x0, row.tap_y - TAP_HALF, row.x1, row.tap_y + TAP_HALF)
+            x = plan.trunk_x[SUPPLIES[row.kind]]
+            found.append(("m1", x - 180, row.tap_y - 145, row.x0 + 90, row.tap_y + 145))
+            via1(found, x, row.tap_y, "bar")
     if any(row.group == "ring" for row in plan.rows):
         x0, y0, x1, y1 = plan.ring()
         strip(found, "mvpsd", "mvpsc", x0 - TAP_HALF, y0 - TAP_HALF, x1 + TAP_HALF, y0 + TAP_HALF)
@@ -530,45 +823,36 @@ def shapes(plan):
     for row in plan.rows:
         for element in row.elements:
             found += element.shapes(row.y)
+            if row.tapped and isinstance(element, Mos):
+                found += ties(row, element)
 
     # DROPS
-    index_of = {id(row): index for index, row in enumerate(plan.rows)}
-    for _, row, element, terminal in plan.wired:
-        index = index_of[id(row)]
-        channel = index + 1 if terminal.up else index
-        track = plan.tracks[terminal.net, channel, not terminal.up]
-        if terminal.via == "tap":
-            y = row.tap_y
-            via1(found, terminal.x, y, "bar")
-        elif terminal.via == "bar":
-            y = row.y + terminal.y - BAR_HALF + 130
-            via1(found, terminal.x, y, "bar")
-        elif terminal.via == "strip":
-            y = row.y + terminal.y
-            via1(found, terminal.x, y, "strip")
+    for terminal, y, track in plan.drops():
+        if terminal.via in ("bar", "strip"):
+            via1(found, terminal.x, y, terminal.via)
         else:
-            y = row.y + terminal.y
             if terminal.via == "m4":
                 via3(found, terminal.x, y)
             via2(found, terminal.x, y)
         low, high = sorted((y, track.y))
         found.append(("m2", terminal.x - 140, low - 180, terminal.x + 140, high + 190))
-        via2(found, terminal.x, track.y)
+        if not plan.bare(track):
+            via2(found, terminal.x, track.y)
 
     # TRACKS AND TRUNKS
     spans = {}
     for track in plan.tracks.values():
         xs = list(track.xs)
         if track.net in plan.trunk_x:
+            spans.setdefault(track.net, []).append(track.y)
+            if plan.bare(track):
+                continue
             xs.append(plan.trunk_x[track.net])
             via2(found, plan.trunk_x[track.net], track.y)
-            spans.setdefault(track.net, []).append(track.y)
         found.append(("m3", min(xs) - 250, track.y - TRACK_HALF, max(xs) + 250, track.y + TRACK_HALF))
-    if any(row.group == "ring" for row in plan.rows):
-        spans.setdefault("vss", []).append(plan.ring()[1])
-    for net, ys in spans.items():
-        x = plan.trunk_x[net]
-        found.append(("m2", x - 140, min(ys) - 250, x + 140, max(ys) + 250))
+    for net in set(spans) | set(plan.trunked):
+        x, (low, high) = plan.trunk_x[net], plan.span(net)
+        found.append(("m2", x - 140, low - 250, x + 140, high + 250))
     return sorted(found, key=lambda shape: ORDER.index(shape[0]))
 
 
@@ -576,9 +860,8 @@ def pins(plan):
     found = []
     for number, net in enumerate(plan.ports, 1):
         if net in plan.trunk_x:
-            ys = [track.y for track in plan.tracks.values() if track.net == net]
-            x = plan.trunk_x[net]
-            found.append((net, number, "m2", x - 140, min(ys) - 140, x + 140, max(ys) + 140))
+            x, (low, high) = plan.trunk_x[net], plan.span(net)
+            found.append((net, number, "m2", x - 140, low - 140, x + 140, high + 140))
             continue
         tracks = [track for track in plan.tracks.values() if track.net == net]
         if not tracks:
@@ -606,7 +889,7 @@ proc generate {device args} {
 }
 
 proc place_mos {name instances kind w l nf x y} {
-    set cell [generate sky130_fd_pr__${kind}_g5v0d10v5 w $w l $l nf $nf m 1 guard 0]
+    set cell [generate sky130_fd_pr__${kind}_g5v0d10v5 w $w l $l nf $nf m 1 guard 0 botc 0]
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
     identify $name

@@ -116,6 +116,90 @@ def test_guard_ring_encloses_the_input_node(design):
     assert in_tracks and all(y0 < track.y < y1 for track in in_tracks)
 
 
+def wire(plan, net):
+    spine = plan.trunk_x[net]
+    low, high = plan.span(net)
+    tracks = [track for track in plan.tracks.values() if track.net == net and not plan.bare(track)]
+    return high - low + sum(max(track.xs + [spine]) - min(track.xs + [spine]) for track in tracks)
+
+
+def test_signal_nets_stay_local(design):
+    plan = layout.layout_plan(design)
+    assert set(plan.signals) == {"fold", "out", "in"}
+    for net in plan.signals:
+        assert net in plan.trunk_x and net not in plan.trunked, net
+        assert plan.trunk_x[net] > plan.bus, net
+        # tracks and spine together, in nm; the left bus alone was longer than this
+        assert wire(plan, net) < 60000, net
+
+
+def test_fold_devices_share_one_column(design):
+    plan = layout.layout_plan(design)
+    column = plan.trunk_x["fold"]
+    sources = [element for row in plan.rows for element in row.elements if element.name.startswith("m5_")]
+    assert len(sources) == 6
+    for element in sources:
+        assert element.nodes == ["vdd", "fold", "vdd"] and element.strip_x(1) == column, element.name
+    m4 = next(element for row in plan.rows for element in row.elements if element.name == "m4_0")
+    assert column in [m4.strip_x(index) for index, net in enumerate(m4.nodes) if net == "fold"]
+
+
+def test_spines_keep_clear_of_other_wiring(design):
+    plan = layout.layout_plan(design)
+    drops = plan.drops()
+    for net, x in plan.trunk_x.items():
+        if net in plan.trunked:
+            continue
+        low, high = plan.span(net)
+        for terminal, y, track in drops:
+            if terminal.net == net or max(y, track.y) < low - 400 or min(y, track.y) > high + 400:
+                continue
+            assert abs(terminal.x - x) >= layout.SPINE_CLEAR, (net, terminal.net)
+        for row in plan.rows:
+            if not low < row.y < high:
+                continue
+            for element in row.elements:
+                own = {terminal.x for terminal in element.terminals() if terminal.net == net}
+                left = element.x - element.offset - element.width // 2
+                right = element.x - element.offset + element.width // 2
+                assert not left < x < right or x in own, (net, element.name)
+
+
+def test_supply_strips_and_dummies_go_straight_to_the_tap(design, tmp_path):
+    plan = layout.layout_plan(design)
+    dummies = 0
+    for row in plan.rows:
+        dummies += sum(1 for element in row.elements if isinstance(element, layout.Mos) and not element.instances)
+    assert dummies == 4
+    for _, row, element, terminal in plan.wired:
+        if row.tapped and isinstance(element, layout.Mos):
+            assert terminal.net != layout.SUPPLIES[row.kind] or terminal.via != "strip", element.name
+            assert element.instances, element.name
+    assert "botc 0" in write(design, tmp_path)
+
+
+def test_pair_input_strips_face_the_centre(design):
+    plan = layout.layout_plan(design)
+    row = next(row for row in plan.rows if any(element.name == "m1_0" for element in row.elements))
+    middle = (row.elements[0].x + row.elements[-1].x) / 2
+    for element in row.elements:
+        if element.name.startswith("m1_") and element.instances:
+            strip = element.strip_x(element.nodes.index("in"))
+            assert abs(strip - middle) < abs(element.x - middle), element.name
+
+
+def test_changed_sizes_keep_the_signal_nets_local(design):
+    devices = dict(design.devices)
+    devices["m4"] = dataclasses.replace(devices["m4"], fingers=6, w=4.0)
+    devices["m5"] = dataclasses.replace(devices["m5"], fingers=11)
+    devices["m3"] = dataclasses.replace(devices["m3"], stack=5, l=15.0)
+    capacitors = dict(design.capacitors)
+    capacitors["cf"] = dataclasses.replace(capacitors["cf"], fingers=2)
+    plan = layout.layout_plan(dataclasses.replace(design, devices=devices, capacitors=capacitors))
+    for net in plan.signals:
+        assert net in plan.trunk_x and net not in plan.trunked, net
+
+
 def test_no_design_is_refused(tmp_path):
     with pytest.raises(layout.LayoutError, match="expected a loaded design"):
         layout.write_tcl(None, tmp_path / "csa.tcl", tmp_path / "csa.gds")
