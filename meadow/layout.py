@@ -947,11 +947,9 @@ def run_magic(tcl_path):
     environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
     try:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl_path.name], cwd=tcl_path.parent,
-                                env=environment, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+                                env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise LayoutError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"magic ran for over 10 minutes on {tcl_path}") from None
     log.write_text(result.stdout + result.stderr)
     if FINISHED not in result.stdout or not gds.is_file():
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])

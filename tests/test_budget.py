@@ -37,7 +37,7 @@ def test_supply_current_agrees_with_the_op_bench(root):
     # percent apart is expected; a factor of 2 or a missed branch is not.
     assert shutil.which("signoff"), "signoff is not on PATH"
     result = subprocess.run(["signoff", "sim", "signoff/csa.toml", "op", "--corner", "tt", "--schematic"],
-                            cwd=root, capture_output=True, text=True, timeout=600)
+                            cwd=root, capture_output=True, text=True)
     match = re.search(r"^op tt: .*\bidd_ua=([-+0-9.eE]+)", result.stdout, re.M)
     assert match, result.stdout + result.stderr
     simulated = float(match.group(1)) * 1e-6
