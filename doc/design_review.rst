@@ -7,9 +7,9 @@ calculation, and every fault below is shown with the case that makes it fail.
 Rows R1 to R12 come from that review. Rows S1 to S3 come from a second review
 of the plan, worked by hand, for which nothing was simulated.
 
-The last column gives the state of the first cut of the CSA (issue "CSA first
-cut"). A row marked planned has had nothing run for it yet, and the step that
-will cover it is named.
+The last column gives the state of the first cut of the CSA. A row marked
+planned has had nothing run for it yet, and the step that will cover it is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -47,12 +47,13 @@ will cover it is named.
        gm/ID ≈ 2, M4 gets a large gate area and the spare supply current,
        and the target is ENC ≤ 180 e- at the worst corner (the architecture,
        section Budgets).
-     - Partly. In the first cut M5 is eleven parallel units of 0.42 µm ×
-       18 µm at about 3.3 µA (gm/ID near 2) and M4 is four parallel fingers
-       of 5 µm × 1 µm at 2.85 µA (gm/ID about 18). ENC has not been
-       measured. Planned: noise bench (step: benches), equation layer against
-       .noise at one point and the agreement proof (step: proof), and
-       spec:enc.
+     - Partly. In the first cut M5 is twelve parallel units of 0.42 µm ×
+       18 µm at 3.6 µA (gm/ID of 2.0) and M4 is four parallel fingers of
+       5 µm × 1 µm at 2.98 µA (gm/ID of 18). The noise bench gives 154 e- at
+       ss on the extracted netlist without the pad network, so spec:enc
+       stays pending until padnet exists. The equation layer against .noise
+       at one point and the agreement proof are planned (steps: equations,
+       proof).
    * - R3
      - At cap high C_F is 11.24 fF (14.25 mV/ke- before h), so h1 + h2 must
        stay at or below 0.21 at ss. With the paper's I_K of 25 nA, ss gives
@@ -66,10 +67,11 @@ will cover it is named.
        follows expression (4) of "A front-end channel in 65 nm CMOS for pixel
        detectors at the HL-LHC experiment upgrades" (the architecture,
        section Budgets).
-     - Partly. spec:charge_sensitivity at ss and ff is measured by the tran
-       bench in ``signoff run``. M1 and M2 are 0.42 µm × 6 µm at about 15 nA
-       with gm/ID about 16.5, in the same inversion as M4. Sizing of the h
-       window at every corner is planned (step: sizing).
+     - Partly. spec:charge_sensitivity is met on the extracted netlist in
+       ``signoff run`` (12.34 mV/ke- at ss, 16.78 mV/ke- at ff). M1 and M2
+       are two 0.42 µm × 6 µm fingers each at I_K/2 with gm/ID of 18, in the
+       same inversion as M4. Sizing of the h window at every corner is
+       planned (step: sizing).
    * - R4
      - The op deck named devices (``@m.xcsa.xm4…[vdsat]``). On the extracted
        netlist ngspice answers "no such device", the run is void, and
@@ -84,9 +86,11 @@ will cover it is named.
      - Done for op. The op bench prints idd_ua and the output baseline, no sign-off deck names
        a device, and the first-cut margins come from
        ``signoff sim --schematic`` listings. Covered by spec:supply_current
-       on the extracted netlist in ``signoff run`` (4.20 µA at tt on the schematic
-       against the 5 µA row). The loop bench and its split script, with a
-       garbled-netlist test, are planned (step: benches).
+       on the extracted netlist in ``signoff run`` (4.46 µA at tt against
+       the 5 µA row). The loop bench splits ``out`` between its drains and
+       its loads by connectivity and stops on any other element there, with
+       tests on garbled netlists. spec:phase_margin is met on the extracted
+       netlist (69.4° at ff).
    * - R5
      - CI at 40 min on 8 cores becomes about 80 min on 2 cores, because the
        parallel part (18 bench runs, 30 mismatch samples, fault copies that
@@ -111,12 +115,12 @@ will cover it is named.
        exit from the ±1% band, and each charge gets a run of its own.
      - Partly. C_K is 1.47 pF of MIM (two cap_mim_m3_1 of 19 µm × 19 µm).
        M3 is a series stack of four pfet_g5v0d10v5 of 0.42 µm × 20 µm (20 µm
-       is the longest L of the model). With I_K = 30 nA this gives κ_g of about 0.26 at
-       tt, not the 0.15 asked for. The undershoot is then about 0.33%,
-       inside the 0.5% budget. The tran bench runs each charge in a separate run from a
-       settled baseline. The tran bench prints tran.recovery_us (0.27 to
-       0.36 µs on the schematic at tt, ss and ff), so the stretch row
-       recovery is measured.
+       is the longest L of the model). With I_K = 20 nA this gives κ_g of
+       about 0.28 at tt, not the 0.15 asked for. The undershoot is then
+       about 0.35%, inside the 0.5% budget. The tran bench runs each charge
+       in a separate run from a settled baseline and prints
+       tran.recovery_us, 0.53 to 0.84 µs on the extracted netlist, so the
+       stretch row recovery is met.
    * - R7
      - With the linear model at ss, I_K = 12.5 nA recovers in 1140 ns and
        I_K = 20 nA gives 11.65 mV/ke-. Recovery and sensitivity together
@@ -124,8 +128,9 @@ will cover it is named.
      - medium
      - Recovery at ss is a sizing constraint next to the h window, or is
        listed with its best figure.
-     - Planned (step: sizing). The sizing report, and the stretch row
-       recovery.
+     - Partly. The first cut runs I_K = 20 nA, inside the band, with
+       recovery of 0.84 µs and 12.34 mV/ke- at ss after extraction. The
+       sizing report is planned (step: sizing).
    * - R8
      - At zero leakage the ENC over I_K = 6.25 to 50 nA moves only 4% to 9%
        a step, inside the 30% agreement band, so the rank proof can swap two
@@ -152,7 +157,7 @@ will cover it is named.
        tt. The first cut was checked on ngspice's device listing of the
        schematic at tt, ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C, and only at these
        process corners. Every saturated device has VDS − VDsat of at least
-       75 mV there. Tables at five corners and three temperatures, and the
+       122 mV there. Tables at five corners and three temperatures, and the
        missing-table test, are planned (step: tables).
    * - R10
      - ``make`` writes the views before sign-off, but the datasheet reads
@@ -184,8 +189,11 @@ will cover it is named.
      - A start-up bench ramps vdd from 0 V in 10 µs at every corner and
        crossing and requires the output to settle at its baseline. Each loop
        that needs it gets a start-up path.
-     - Planned (step: startup bench). The replica exists in the first cut,
-       but start-up has not been simulated.
+     - Partly. The startup bench ramps vdd, ibias and ikrum in 10 µs. On
+       the extracted netlist the output settles at its baseline at tt, ss,
+       ff, ss at −40 °C and ff at 85 °C and 3.0 V, after 177 to 284 µs,
+       because C_K slews at I_K/2 from vdd. The other crossings are
+       planned (study: startup).
    * - S1
      - Selecting a channel on mux4 loads its CSA beyond the 30 fF of cload
        (discriminator input, multiplexer input and wiring). The selected CSA
@@ -200,8 +208,9 @@ will cover it is named.
        capacitance counted inside the 30 fF. The charge sensitivity is
        checked with the channel selected. The rule is part of the mux4
        description.
-     - Planned (steps: mux4 and monbuf, neither built). Pending under ``mux4:*``,
-       and under ``csa:*`` for the sensitivity run with the channel selected.
+     - Planned (steps: mux4 and monbuf, neither built). Pending under
+       ``mux4:*``, and as meadow:step:selected_channel_load for the
+       sensitivity run with the channel selected.
    * - S2
      - The monitor buffer has no requirements, bench or sign-off. As an
        example, 1 µA into 5 pF of pad and probe slews at 0.2 V/µs, so a

@@ -49,6 +49,18 @@ No deck names a device, because extraction renumbers them. The startup bench fee
 
 The limits files under signoff/ are copies of locked files and are never edited here. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
+## Planted faults
+
+Each fault in tests/faults is a patch, whose first lines say that it is a deliberate test bug. `signoff run` applies each one to a copy of the project, rebuilds what it touches, and requires the named check to fail.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| double_cf | a second C_F unit in parallel | spec:charge_sensitivity |
+| short_in_out | a met1 strap between the `in` and `out` pin trunks | lvs |
+| cut_pair_spacing | one finger of the M1/M2 row moved 0.25 um towards its neighbour | drc |
+
+The faults on the pad network and the guard-ring check wait for those parts and stand in signoff/pending.
+
 ## CI
 
 `bash .ci/run` installs the Python packages it uses, runs `make test`, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
