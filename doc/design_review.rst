@@ -101,8 +101,9 @@ named.
        on a coarse subgrid, the full tables run outside CI, mismatch runs on
        the small-charge transient only, and the configurations run side by
        side (the architecture, section Sign-off and CI).
-     - Planned (step: CI timing on 2 cores). A timed CI run on a 2-core
-       machine, recorded in the README.
+     - Partly. A clean clone held to two cores ran .ci/run in 1 min 10 s,
+       recorded in the README. The tables step will add to that and is timed
+       again when it lands.
    * - R6
      - After a pulse node K droops by Q/C_K and the output undershoots by
        2 κ_g C_F/C_K of the pulse height. With C_K = 400 fF and κ_g = 0.6

@@ -64,3 +64,5 @@ The faults on the pad network and the guard-ring check wait for those parts and 
 ## CI
 
 `bash .ci/run` installs the Python packages it uses, runs `make test`, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
+
+A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 1 min 10 s on 2026-12-23, against the 45 min budget. The gm/ID tables, which are not built yet, will add to that.
