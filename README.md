@@ -32,8 +32,9 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cell by nam
 | noise | .noise at `out` from 1 Hz to 10 GHz over G_Q from a 1 ke- pulse, without the pad network | output_noise_uv, enc_bare_e |
 | loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py) | pm_deg, fc_mhz |
 | startup | vdd, ibias and ikrum ramped from zero in 10 us | settle_us, final_mv |
+| zout | closed-loop output impedance at 1 MHz, the source impedance for the mux4 crosstalk bench | zout_kohm |
 
-No deck names a device, because extraction renumbers them. The startup bench feeds no row, so `signoff run` skips it and it is run with `signoff sim`.
+No deck names a device, because extraction renumbers them. The startup and zout benches feed no row, so `signoff run` skips them and they are run with `signoff sim`.
 
 ## Layout of the repository
 
