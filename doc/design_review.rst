@@ -209,9 +209,12 @@ named.
        capacitance counted inside the 30 fF. The charge sensitivity is
        checked with the channel selected. The rule is part of the mux4
        description.
-     - Planned (steps: mux4 and monbuf, neither built). Pending under
-       ``mux4:*``, and as meadow:step:selected_channel_load for the
-       sensitivity run with the channel selected.
+     - Still open. The CSA side was run: with cload raised to 85 fF the
+       extracted CSA gives 11.38 mV/ke- at ss, 1.2% above the limit, against
+       12.34 mV/ke- at 30 fF. The buffer and the run with the channel
+       selected are planned (steps: mux4 and monbuf, neither built), and
+       stand pending as meadow:step:selected_channel_load and under
+       ``mux4:*``.
    * - S2
      - The monitor buffer has no requirements, bench or sign-off. As an
        example, 1 µA into 5 pF of pad and probe slews at 0.2 V/µs, so a
@@ -237,4 +240,7 @@ named.
      - The xtalk bench drives the selected input through about 300 kΩ (or
        through the extracted CSA) and includes the input load of monbuf. The
        rule is part of the mux4 description.
-     - Planned (step: mux4, not built). Pending under ``mux4:*``.
+     - Not built yet. The zout bench confirms the driver side on the
+       extracted CSA (236 kΩ at 1 MHz at tt, 307 kΩ at ss). The xtalk bench
+       is planned (step: mux4), and the rule stands in the reason of the
+       pending row mux4:spec:isolation_function.
