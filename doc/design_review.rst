@@ -5,7 +5,7 @@ The plan of the channel (the architecture) was reviewed before any design
 work. Each case was worked step by step with the kit's models and hand
 calculation, and every fault below is shown with the case that makes it fail.
 Rows R1 to R12 come from that review. Rows S1 to S3 come from a second review
-of the plan, worked by hand, for which nothing was simulated.
+of the plan, whose cases came as estimates with no simulation.
 
 The last column gives the state of the first cut of the CSA. A row marked
 planned has had nothing run for it yet, and the step that will cover it is

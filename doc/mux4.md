@@ -18,7 +18,7 @@ The limits are the specification's. The corners are tt, ss and ff as for the CSA
 
 ## Rules for the testbenches
 
-Two cases of the design review (rows S1 and S3) fix how the multiplexer is to be loaded and driven. Both were first worked by hand. We have since run the CSA side of each on its extracted netlist, with the figures below.
+Two cases of the design review (rows S1 and S3) fix how the multiplexer is to be loaded and driven. Both came as estimates with no simulation. We have since run the CSA side of each on its extracted netlist, with the figures below.
 
 - **Load on the CSA.** Selecting a channel must not change the load on its CSA. The 5 kΩ switch does not isolate what lies behind it (5 kΩ × 55 fF = 0.3 ns), so the switch channel, the shared node with its four drains, the bus and the monbuf input (about 55 fF) would land on the CSA output. That doubles C_Z to 110 fF, halves the GBP, and takes a design at 11.8 mV/ke- down to about 10.5 mV/ke- at ss with high capacitors, below the 11.25 mV/ke- of the charge_sensitivity row. The first cut of the CSA with cload raised to 85 fF gives 11.38 mV/ke- at ss (12.34 mV/ke- at 30 fF), only 1.2% above the limit.
 - Each CSA output therefore reaches mux4 through a small buffer, and the input capacitance of that buffer is counted inside the 30 fF of cload together with the discriminator input and the wiring.
