@@ -1,5 +1,7 @@
 import argparse
+import os
 import sys
+from pathlib import Path
 
 from meadow import design as designs
 from meadow import netlist
@@ -31,6 +33,54 @@ def budget_command(arguments):
     print(f"idd_ua = {budget.supply_current(design) * 1e6:.4f}")
 
 
+def tables_command(arguments):
+    import concurrent.futures
+    import threading
+
+    from meadow import pdk, tables
+
+    kit = pdk.kit(arguments.kit)
+    devices = list(kit.devices) if arguments.device == "all" else [arguments.device]
+    corners = list(kit.corners) if arguments.corner == "all" else [arguments.corner]
+    for device in devices:
+        kit.model(device)
+    for corner in corners:
+        kit.check_corner(corner)
+    grid = tables.load_grid(arguments.grid_file, arguments.grid)
+    jobs = arguments.jobs or len(os.sched_getaffinity(0))
+    if jobs < 1:
+        raise tables.TableError("--jobs must be at least 1")
+    output = Path(arguments.output)
+    tasks = [(device, corner) for device in devices for corner in corners]
+    count = len(grid.geometries())
+    lock = threading.Lock()
+
+    def say(text):
+        with lock:
+            print(f"tables: {text}", flush=True)
+
+    say(f"{len(tasks)} tables of {count} geometries on the {grid.name} grid, {min(jobs, len(tasks))} at a time")
+    finished = []
+
+    def one(task):
+        device, corner = task
+        say(f"{device} {corner}: screening")
+        meta = tables.build(kit, device, corner, grid, output / "runs" / f"{device}_{corner}",
+                            tables.table_path(output, device, corner), progress=say)
+        with lock:
+            finished.append(task)
+            done = len(finished)
+        say(f"{device} {corner}: {count - len(meta['refused'])} geometries in {meta['seconds']['total']:.0f} s, "
+            f"{len(meta['refused'])} refused ({done}/{len(tasks)})")
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(one, task) for task in tasks]
+        errors = [future.exception() for future in futures if future.exception() is not None]
+    if errors:
+        raise errors[0]
+    say(f"wrote {tables.write_manifest(output)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meadow")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,10 +101,22 @@ def main(argv=None):
     command.add_argument("design", nargs="?", default="designs/csa.toml")
     command.set_defaults(run=budget_command)
 
+    command = commands.add_parser("tables", help="gm/ID tables of the thick-oxide devices from batch ngspice")
+    command.add_argument("--device", default="all", help="nfet, pfet or all")
+    command.add_argument("--corner", default="all", help="tt, ss, ff, sf, fs or all")
+    command.add_argument("--grid", default="sizing", help="a grid of the grid file: sizing or full")
+    command.add_argument("--grid-file", default="designs/tables.toml")
+    command.add_argument("--output", default="build/tables")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: one a core)")
+    command.add_argument("--kit", default=None, help="process kit (default: $PDK or sky130A)")
+    command.set_defaults(run=tables_command)
+
     arguments = parser.parse_args(argv)
+    from meadow import pdk, tables
+
     try:
         arguments.run(arguments)
-    except designs.DesignError as error:
+    except (designs.DesignError, pdk.KitError, tables.TableError) as error:
         print(f"meadow: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,218 @@
+import itertools
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from meadow import pdk
+from meadow.tables import FORMAT, NOISE, QUANTITIES, TableError, table_path
+
+AXES = ("fingers", "widths", "lengths", "temps", "vsb", "vds", "vgs", "noise_vsb", "noise_vds", "noise_vgs",
+        "frequencies")
+
+
+def load(device, corner, folder="build/tables", kit=None):
+    kit = pdk.kit(kit)
+    kit.model(device)
+    kit.check_corner(corner)
+    path = table_path(folder, device, corner)
+    if not path.is_file():
+        raise TableError(f"no table for {device} at {corner}: {path} is missing "
+                         f"(python3 -m meadow tables --device {device} --corner {corner})")
+    table = Table(path)
+    if table.meta.get("kit") != kit.name:
+        raise TableError(f"{path} was made for kit {table.meta.get('kit')!r}, not {kit.name}")
+    return table
+
+
+class Table:
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            with np.load(self.path) as data:
+                self.meta = json.loads(str(data["meta"]))
+                self.axes = {name: np.array(data[name]) for name in AXES}
+                self.valid = np.array(data["valid"])
+                self.values = {name: np.array(data[name], dtype=float) for name in QUANTITIES}
+                self.noise = {name: np.array(data[f"noise_{name}"]) for name in NOISE}
+        except (OSError, ValueError, KeyError, EOFError) as error:
+            raise TableError(f"{self.path}: not a readable table ({error})") from None
+        if self.meta.get("format") != FORMAT:
+            raise TableError(f"{self.path}: table format {self.meta.get('format')!r}, expected {FORMAT}")
+        self.device, self.corner = self.meta.get("device"), self.meta.get("corner")
+        shape = tuple(len(self.axes[name]) for name in ("fingers", "widths", "lengths", "temps", "vsb", "vds", "vgs"))
+        noise_shape = shape[:4] + tuple(len(self.axes[name]) for name in ("noise_vsb", "noise_vds", "noise_vgs"))
+        if (self.valid.shape != shape[:3] or any(values.shape != shape for values in self.values.values())
+                or self.noise["thermal"].shape != noise_shape or self.noise["gamma"].shape != noise_shape
+                or self.noise["flicker"].shape != noise_shape + (len(self.axes["frequencies"]),)):
+            raise TableError(f"{self.path}: arrays do not match the table's axes")
+
+    def __repr__(self):
+        return f"Table({self.device} {self.corner}, {self.meta.get('grid')} grid)"
+
+    # AXES
+    def _exact(self, axis, value, what):
+        values = self.axes[axis]
+        for index, other in enumerate(values):
+            if math.isclose(other, value, rel_tol=1e-9, abs_tol=1e-12):
+                return index
+        raise TableError(f"{self}: {what} {value:g} is not tabulated (tabulated: {', '.join(f'{v:g}' for v in values)})")
+
+    def _bracket(self, axis, value, what, unit, logarithmic=False):
+        values = self.axes[axis]
+        low, high = values[0], values[-1]
+        if not low - 1e-12 <= value <= high + 1e-12:
+            raise TableError(f"{self}: {what} = {value:g} {unit} is outside the table ({low:g} to {high:g} {unit})")
+        for index, other in enumerate(values):
+            if math.isclose(other, value, rel_tol=1e-9, abs_tol=1e-12):
+                return [(index, 1.0)]
+        upper = int(np.searchsorted(values, value))
+        a, b = values[upper - 1], values[upper]
+        if logarithmic:
+            weight = math.log(value / a) / math.log(b / a)
+        else:
+            weight = (value - a) / (b - a)
+        return [(upper - 1, 1.0 - weight), (upper, weight)]
+
+    def _geometry(self, fingers, width, length):
+        f = self._exact("fingers", fingers, "finger count")
+        w = self._exact("widths", width, "finger width (um)")
+        lengths = self._bracket("lengths", length, "L", "um", logarithmic=True)
+        for l, weight in lengths:
+            if weight > 0 and not self.valid[f, w, l]:
+                reason = next((entry["reason"] for entry in self.meta.get("refused", [])
+                               if entry["fingers"] == fingers and math.isclose(entry["width_um"], width)
+                               and math.isclose(entry["length_um"], self.axes["lengths"][l])), "no reason recorded")
+                raise TableError(f"{self}: the kit refused W = {width:g} um, L = {self.axes['lengths'][l]:g} um, "
+                                 f"nf = {fingers} ({reason})")
+        return f, w, lengths
+
+    # LOOKUPS
+    def point(self, *, width, length, vgs, vds, vsb, temp, fingers=1):
+        """Every quantity at a bias, interpolated in L (logarithmically), VGS, VDS and VSB."""
+        f, w, lengths = self._geometry(fingers, width, length)
+        t = self._exact("temps", temp, "temperature (C)")
+        gates = self._bracket("vgs", vgs, "VGS", "V")
+        drains = self._bracket("vds", vds, "VDS", "V")
+        bodies = self._bracket("vsb", vsb, "VSB", "V")
+        result = dict.fromkeys(QUANTITIES, 0.0)
+        for (l, wl), (b, wb), (d, wd), (g, wg) in itertools.product(lengths, bodies, drains, gates):
+            weight = wl * wb * wd * wg
+            if weight == 0:
+                continue
+            for name in QUANTITIES:
+                result[name] += weight * self.values[name][f, w, l, t, b, d, g]
+        result["vgs"] = vgs
+        return self._derived(result, width * fingers, vds=vds, vsb=vsb, temp=temp)
+
+    def at_gm_id(self, gm_id, *, width, length, vds, vsb, temp, fingers=1):
+        """Every quantity, VGS among them, where gm/ID takes the given value above the weak-inversion peak."""
+        f, w, lengths = self._geometry(fingers, width, length)
+        t = self._exact("temps", temp, "temperature (C)")
+        drains = self._bracket("vds", vds, "VDS", "V")
+        bodies = self._bracket("vsb", vsb, "VSB", "V")
+        vgs_axis = self.axes["vgs"]
+        result = dict.fromkeys((*QUANTITIES, "vgs"), 0.0)
+        for (l, wl), (b, wb), (d, wd) in itertools.product(lengths, bodies, drains):
+            weight = wl * wb * wd
+            if weight == 0:
+                continue
+            gm = self.values["gm"][f, w, l, t, b, d]
+            current = self.values["id"][f, w, l, t, b, d]
+            where = f"W = {width:g} um, L = {self.axes['lengths'][l]:g} um, VDS = {self.axes['vds'][d]:g} V, " \
+                    f"VSB = {self.axes['vsb'][b]:g} V, {temp:g} C"
+            index, fraction = strong_branch(gm, current, gm_id, where)
+            for name in QUANTITIES:
+                column = self.values[name][f, w, l, t, b, d]
+                result[name] += weight * (column[index] + fraction * (column[index + 1] - column[index]))
+            result["vgs"] += weight * (vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index]))
+        result = self._derived(result, width * fingers, vds=vds, vsb=vsb, temp=temp)
+        result["gm_id"] = gm_id
+        return result
+
+    def noise_at(self, *, width, length, vgs, vds, vsb, temp, fingers=1):
+        """Thermal factor gamma and flicker figures at a bias of the noise subgrid."""
+        f, w, lengths = self._geometry(fingers, width, length)
+        t = self._exact("temps", temp, "temperature (C)")
+        gates = self._bracket("noise_vgs", vgs, "VGS of the noise subgrid", "V")
+        drains = self._bracket("noise_vds", vds, "VDS of the noise subgrid", "V")
+        bodies = self._bracket("noise_vsb", vsb, "VSB of the noise subgrid", "V")
+        frequencies = self.axes["frequencies"]
+        gamma, thermal, flicker = 0.0, 0.0, np.zeros(len(frequencies))
+        for (l, wl), (b, wb), (d, wd), (g, wg) in itertools.product(lengths, bodies, drains, gates):
+            weight = wl * wb * wd * wg
+            if weight == 0:
+                continue
+            gamma += weight * self.noise["gamma"][f, w, l, t, b, d, g]
+            thermal += weight * self.noise["thermal"][f, w, l, t, b, d, g]
+            flicker = flicker + weight * self.noise["flicker"][f, w, l, t, b, d, g]
+        if not (np.isfinite(gamma) and thermal > 0 and np.all(flicker > 0)):
+            raise TableError(f"{self}: no valid noise figure at W = {width:g} um, L = {length:g} um, "
+                             f"VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} C")
+        exponent = math.log10(flicker[0] / flicker[-1]) / math.log10(frequencies[-1] / frequencies[0])
+        gm = self.point(width=width, length=length, vgs=vgs, vds=vds, vsb=vsb, temp=temp, fingers=fingers)["gm"]
+        return {
+            "gamma": float(gamma),
+            "thermal": float(thermal),
+            "flicker_1k": float(flicker[0]),
+            "flicker_exponent": exponent,
+            "flicker_vg2_1k": float(flicker[0] / gm ** 2),
+            "flicker_corner_hz": float(frequencies[0] * (flicker[0] / thermal) ** (1 / exponent)),
+        }
+
+    def _derived(self, result, total_width_um, *, vds, vsb, temp):
+        if not all(math.isfinite(result[name]) for name in QUANTITIES):
+            raise TableError(f"{self}: the table holds no value at VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} C")
+        result = {name: float(value) for name, value in result.items()}
+        current, gm = result["id"], result["gm"]
+        result["gm_id"] = gm / current if current > 0 else math.nan
+        result["id_w"] = current / (total_width_um * 1e-6)
+        result["gm_gds"] = gm / result["gds"] if result["gds"] > 0 else math.nan
+        result["ft"] = gm / (2 * math.pi * result["cgg"])
+        return result
+
+
+def strong_branch(gm, current, target, where):
+    """Index and fraction along VGS at which gm/ID falls through target, above its peak."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(current > 0, gm / current, np.nan)
+    if not np.any(np.isfinite(ratio)):
+        raise TableError(f"no current flows at {where}")
+    peak = int(np.nanargmax(ratio))
+    if target > ratio[peak]:
+        raise TableError(f"gm/ID = {target:g} /V is above the largest in the table ({ratio[peak]:.4g} /V) at {where}")
+    for index in range(peak, len(ratio) - 1):
+        high, low = ratio[index], ratio[index + 1]
+        if not (np.isfinite(high) and np.isfinite(low)):
+            break
+        if high >= target >= low:
+            return index, (high - target) / (high - low) if high != low else 0.0
+    raise TableError(f"gm/ID = {target:g} /V is below the least in the table ({np.nanmin(ratio[peak:]):.4g} /V) "
+                     f"at {where}")
+
+
+def extreme(values, lowest=True):
+    """The key of the least (or greatest) value of a mapping, with that value."""
+    if not values:
+        raise TableError("nothing to compare")
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise TableError(f"{key} has no finite value")
+    key = (min if lowest else max)(values, key=values.get)
+    return key, values[key]
+
+
+def worst(tables, figure, *, lowest=True, gm_id=None, **where):
+    """Corner and temperature of the least (or greatest) figure over every table and tabulated temperature."""
+    values = {}
+    for table in tables:
+        for temp in table.axes["temps"]:
+            if gm_id is None:
+                found = table.point(temp=float(temp), **where)
+            else:
+                found = table.at_gm_id(gm_id, temp=float(temp), **where)
+            if figure not in found:
+                raise TableError(f"no figure {figure!r} (figures: {', '.join(sorted(found))})")
+            values[(table.corner, float(temp))] = found[figure]
+    return extreme(values, lowest)
