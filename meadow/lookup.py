@@ -1,4 +1,5 @@
 import itertools
+import zipfile
 import json
 import math
 from pathlib import Path
@@ -36,7 +37,7 @@ class Table:
                 self.valid = np.array(data["valid"])
                 self.values = {name: np.array(data[name], dtype=float) for name in QUANTITIES}
                 self.noise = {name: np.array(data[f"noise_{name}"]) for name in NOISE}
-        except (OSError, ValueError, KeyError, EOFError) as error:
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path}: not a readable table ({error})") from None
         if self.meta.get("format") != FORMAT:
             raise TableError(f"{self.path}: table format {self.meta.get('format')!r}, expected {FORMAT}")

@@ -6,6 +6,7 @@ import re
 import subprocess
 import time
 import tomllib
+import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -305,6 +306,8 @@ def _read_sweep(folder, kit, device, grid, geometries, shape, index):
     places = np.array([_position(grid, geometry) for geometry in geometries]).T
     columns = None
     for number, (plot, (vsb, vds)) in enumerate(zip(plots, expected)):
+        if plot.name != "DC transfer characteristic":
+            raise TableError(f"{path}: sweep {number + 1} is a plot of '{plot.name}', not a DC sweep")
         if plot.data.shape[0] != len(vgs) or not np.allclose(sign * plot.data[:, 0], vgs, atol=1e-6):
             raise TableError(f"{path}: sweep {number + 1} does not run over the grid's VGS")
         if not (np.allclose(plot.vector("v(d)"), sign * vds, atol=1e-6)
@@ -350,7 +353,9 @@ def _read_noise(folder, kit, device, grid, geometries, shape, index, gm, temp):
     except ValueError:
         raise TableError(f"{path}: a noise run lacks the channel or flicker noise of a geometry") from None
     for number, plot in enumerate(plots):
-        if not np.allclose(plot.data[:, 0], frequencies, rtol=1e-9):
+        if plot.name != "Noise Spectral Density Curves":
+            raise TableError(f"{path}: run {number + 1} is a plot of '{plot.name}', not a noise spectrum")
+        if plot.data.shape[0] != len(frequencies) or not np.allclose(plot.data[:, 0], frequencies, rtol=1e-9):
             raise TableError(f"{path}: noise run {number + 1} is not at {frequencies} Hz")
         if plot.names != names:
             raise TableError(f"{path}: noise run {number + 1} holds other vectors than the first")
@@ -463,7 +468,7 @@ def write_manifest(folder):
         try:
             with np.load(path) as data:
                 meta = json.loads(str(data["meta"]))
-        except (OSError, ValueError, KeyError) as error:
+        except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
             raise TableError(f"{path}: not a readable table ({error})") from None
         meta["file"] = path.name
         entries[path.stem] = meta

@@ -1,4 +1,4 @@
-* {{ model }} at {{ corner }}: parameter check of {{ geometries | length }} geometries
+{{ model }} at {{ corner }}: parameter check of {{ geometries | length }} geometries
 .lib {{ library }} {{ corner }}
 vg g 0 dc {{ bias }}
 vd d 0 dc {{ bias }}

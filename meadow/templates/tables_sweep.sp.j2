@@ -1,4 +1,4 @@
-* {{ model }} at {{ corner }}: gm/ID sweep of {{ geometries | length }} geometries
+{{ model }} at {{ corner }}: gm/ID sweep of {{ geometries | length }} geometries
 .lib {{ library }} {{ corner }}
 vg g 0 dc 0 ac 1
 vd d 0 dc 0
@@ -32,7 +32,7 @@ alter vb dc={{ vb }}
 alter vd dc={{ vd }}
 alter vg dc={{ vg }}
 noise v(nout) vg dec 1 {{ noise_start }} {{ noise_stop }} 1
-setplot noise1
+setplot previous
 write noise_{{ block.index }}.raw
 destroy all
 {%- endfor %}

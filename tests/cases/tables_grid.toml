@@ -11,6 +11,6 @@ vsb = [0, 0.5]
 temps = [-40, 27, 85]
 
 [grid.test.noise]
-vgs = [0.6, 1.0, 1.5]
+vgs = [0.6, 1.0, 1.2, 1.5]
 vds = [1.5]
-vsb = [0]
+vsb = [0, 0.5]
