@@ -1,7 +1,7 @@
 PYTHON ?= python3
 DESIGN ?= designs/csa.toml
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout signoff test tables tables-sizing plots clean
 
 all: netlist layout signoff
 
@@ -16,6 +16,15 @@ signoff:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+tables:
+	$(PYTHON) -m meadow tables --grid full
+
+tables-sizing:
+	$(PYTHON) -m meadow tables --grid sizing
+
+plots:
+	$(PYTHON) -m meadow.plots --tables build/tables --output doc/tables
 
 clean:
 	rm -rf build

@@ -108,7 +108,7 @@ class Table:
         return self._derived(result, width * fingers, vds=vds, vsb=vsb, temp=temp)
 
     def at_gm_id(self, gm_id, *, width, length, vds, vsb, temp, fingers=1):
-        """Every quantity, VGS among them, where gm/ID takes the given value above the weak-inversion peak."""
+        """Every quantity, VGS among them, at the highest VGS where gm/ID takes the given value."""
         f, w, lengths = self._geometry(fingers, width, length)
         t = self._exact("temps", temp, "temperature (C)")
         drains = self._bracket("vds", vds, "VDS", "V")
@@ -175,22 +175,34 @@ class Table:
 
 
 def strong_branch(gm, current, target, where):
-    """Index and fraction along VGS at which gm/ID falls through target, above its peak."""
+    """Index and fraction along VGS of the highest VGS at which gm/ID falls through target.
+
+    gm/ID of the long kit devices has a second, steeper plateau below about a picoampere, so it is not
+    monotonic in VGS; the crossing nearest strong inversion is the one a sizing means.
+    """
     with np.errstate(divide="ignore", invalid="ignore"):
         ratio = np.where(current > 0, gm / current, np.nan)
     if not np.any(np.isfinite(ratio)):
         raise TableError(f"no current flows at {where}")
-    peak = int(np.nanargmax(ratio))
-    if target > ratio[peak]:
-        raise TableError(f"gm/ID = {target:g} /V is above the largest in the table ({ratio[peak]:.4g} /V) at {where}")
-    for index in range(peak, len(ratio) - 1):
+    peak = float(np.nanmax(ratio))
+    if target > peak:
+        raise TableError(f"gm/ID = {target:g} /V is above the largest in the table ({peak:.4g} /V) at {where}")
+    for index in range(len(ratio) - 2, -1, -1):
         high, low = ratio[index], ratio[index + 1]
         if not (np.isfinite(high) and np.isfinite(low)):
             break
         if high >= target >= low:
             return index, (high - target) / (high - low) if high != low else 0.0
-    raise TableError(f"gm/ID = {target:g} /V is below the least in the table ({np.nanmin(ratio[peak:]):.4g} /V) "
+    raise TableError(f"gm/ID = {target:g} /V is below the least in the table ({np.nanmin(ratio):.4g} /V) "
                      f"at {where}")
+
+
+def strong_tail(ratio):
+    """First index of the run of VGS, up to the top of the sweep, over which gm/ID only falls."""
+    index = len(ratio) - 1
+    while index > 0 and np.isfinite(ratio[index - 1]) and ratio[index - 1] >= ratio[index]:
+        index -= 1
+    return index
 
 
 def extreme(values, lowest=True):

@@ -379,3 +379,13 @@ def test_strong_branch_starts_at_the_peak(peak):
 def test_strong_branch_without_current_fails():
     with pytest.raises(tables.TableError, match="no current flows"):
         lookup.strong_branch(np.zeros(4), np.zeros(4), 10.0, "test")
+
+
+def test_highest_crossing_is_taken():
+    # a second, steeper plateau below the moderate-inversion bump, as the long kit devices have
+    ratio = np.array([33.0, 30.0, 20.0, 17.4, 18.2, 15.0, 10.0, 5.0])
+    current = np.ones(len(ratio))
+    index, fraction = lookup.strong_branch(ratio, current, 17.8, "test")
+    assert index == 4
+    index, fraction = lookup.strong_branch(ratio, current, 25.0, "test")
+    assert index == 1

@@ -1,0 +1,36 @@
+import numpy as np
+import pytest
+
+from meadow import benchmark, lookup, plots, tables
+
+
+def test_plots_are_drawn_from_the_tables(test_tables, tmp_path):
+    written = plots.draw(test_tables[0], tmp_path, lengths=(0.5, 1, 4), corners=("tt",))
+    assert sorted(path.name for path in written) == sorted(f"{device}_{name}.png" for device in ("nfet", "pfet")
+                                                           for name in plots.PLOTS)
+    for path in written:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plots_need_every_corner(test_tables, tmp_path):
+    with pytest.raises(tables.TableError, match="no table for nfet at ss"):
+        plots.draw(test_tables[0], tmp_path, corners=("tt", "ss"))
+
+
+def test_strong_curve_only_falls(test_tables):
+    table = lookup.load("nfet", "tt", folder=test_tables[0])
+    data = plots.curve(table, 4, strong=True)
+    assert np.all(np.diff(data["gm_id"]) <= 0)
+    assert data["vgs"][-1] == pytest.approx(3.3)
+
+
+@pytest.mark.parametrize("ratio, start", [([30, 20, 17, 18, 10, 5], 3), ([18, 17, 16, 10], 0), ([5, 6, 7], 2)])
+def test_strong_tail(ratio, start):
+    assert lookup.strong_tail(np.array(ratio, dtype=float)) == start
+
+
+def test_benchmark_agrees_point_by_point(tmp_path):
+    result = benchmark.run(tmp_path, lengths=(1.0,), gates=(1.0,))
+    assert result["points"] == 1
+    assert result["largest_gm_difference"] < 1e-6
+    assert result["ratio"] == pytest.approx(result["per_point_s"] / result["one_load_s"])
