@@ -101,9 +101,13 @@ named.
        on a coarse subgrid, the full tables run outside CI, mismatch runs on
        the small-charge transient only, and the configurations run side by
        side (the architecture, section Sign-off and CI).
-     - Partly. A clean clone held to two cores ran .ci/run in 1 min 10 s,
-       recorded in the README. The tables step will add to that and is timed
-       again when it lands.
+     - Partly. The tables run one deck a device and corner, with noise on
+       a coarser subgrid of the sweep, and CI builds only the sizing grid
+       (``make tables`` builds the full one). A clean clone held to two
+       cores (``taskset -c 0,1``, empty HOME) ran .ci/run in 5 min 39 s on
+       2026-12-23, of which the tests took 70 s and the sizing-grid tables
+       about 3 min 20 s, recorded in the README. The sign-off part is still
+       the first cut's and will grow.
    * - R6
      - After a pulse node K droops by Q/C_K and the output undershoots by
        2 κ_g C_F/C_K of the pulse height. With C_K = 400 fF and κ_g = 0.6
@@ -158,8 +162,12 @@ named.
        tt. The first cut was checked on ngspice's device listing of the
        schematic at tt, ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C, and only at these
        process corners. Every saturated device has VDS − VDsat of at least
-       122 mV there. Tables at five corners and three temperatures, and the
-       missing-table test, are planned (step: tables).
+       122 mV there. The tables are built at tt, ss, ff, sf and fs, each at
+       −40, 27 and 85 °C inside one model load (doc/tables.md), and a lookup
+       in a missing table stops with the command that builds it (test
+       test_missing_table_fails). The sizing pass that must fail on a
+       missing table is not built (step: sizing), and the crossings study
+       is still open (study: crossings).
    * - R10
      - ``make`` writes the views before sign-off, but the datasheet reads
        the CSA's sign-off report (report.json), which a fresh clone does not
@@ -181,8 +189,17 @@ named.
      - The refused geometry is kept. Every geometry is screened before the
        sweep, refused ones are recorded, and the generator fails clearly when
        a deck aborts.
-     - Planned (step: tables). A table test with the refused geometry in the
-       grid.
+     - Done (step: tables), with a correction. The refusal appears only when
+       ngspice bins the model on the total width, which it does without the
+       kit's ``set ngbehavior=hsa``. With that line, which the kit's spinit
+       and every sign-off simulation set, the model is binned on the 5 µm
+       finger width and the geometry is accepted, as the case as filed said.
+       The tables use the kit's line. The test grid holds the geometry and
+       is screened both ways: without the line it is refused with the Pclm
+       message, recorded and left out while the rest is swept; with it, it
+       is tabulated. The kit's binning still refuses real geometries (nfet
+       at 0.75 µm fingers at ss on the full grid), and these are screened
+       out the same way (doc/tables.md).
    * - R12
      - Start-up of the replica, the boosters and the Krummenacher loop was
        not worked, because the plan gave no replica circuit.

@@ -40,17 +40,52 @@ def run(folder, device="nfet", corner="tt", lengths=LENGTHS, gates=GATES):
     return {"points": len(lengths) * len(gates), "one_load_s": one_load, "per_point_s": per_point,
             "ratio": per_point / one_load, "largest_gm_difference": worst}
 
+# off the grid in L, VDS and VSB, each as gm/ID, L (um), VDS (V), VSB (V)
+POINTS = ((15.0, 1.2, 1.2, 0.3), (10.0, 5.0, 0.8, 0.6), (5.0, 15.0, 2.2, 0.0), (18.0, 3.5, 1.7, 0.4))
+
+
+def accuracy(folder, tables_folder, corner="tt", points=POINTS, width=5.0, temp=27.0):
+    """Lookups by gm/ID between grid points against a direct simulation at the VGS that the lookup gives."""
+    kit = pdk.kit()
+    rows = []
+    for device in kit.devices:
+        table = lookup.load(device, corner, folder=tables_folder)
+        for number, (gm_id, length, vds, vsb) in enumerate(points):
+            found = table.at_gm_id(gm_id, width=width, length=length, vds=vds, vsb=vsb, temp=temp)
+            sim = tables.direct(kit, device, corner, Path(folder) / f"{device}_{number}", width=width,
+                                length=length, vgs=round(found["vgs"], 6), vds=vds, vsb=vsb, temp=temp)
+            rows.append({"device": device, "gm_id": gm_id, "length": length, "vds": vds, "vsb": vsb,
+                         "vgs": found["vgs"], "simulated_gm_id": sim["gm_op"] / sim["id"],
+                         "id": found["id"] / sim["id"] - 1, "gm": found["gm"] / sim["gm_op"] - 1,
+                         "gds": found["gds"] / sim["gds_difference"] - 1, "cgg": found["cgg"] / sim["cgg_ac"] - 1})
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meadow.benchmark")
     parser.add_argument("--device", default="nfet")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--accuracy", action="store_true",
+                        help="lookups between grid points of build/tables against direct simulations")
+    parser.add_argument("--tables", default="build/tables")
     arguments = parser.parse_args(argv)
     try:
         with tempfile.TemporaryDirectory() as folder:
-            result = run(folder, arguments.device, arguments.corner)
+            if arguments.accuracy:
+                rows = accuracy(folder, arguments.tables, arguments.corner)
+            else:
+                result = run(folder, arguments.device, arguments.corner)
     except (tables.TableError, pdk.KitError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 2
+    if arguments.accuracy:
+        print("| Device | gm/ID | L (um) | VDS (V) | VSB (V) | VGS (V) | simulated gm/ID | ID | gm | gds | Cgg |")
+        print("|---|---|---|---|---|---|---|---|---|---|---|")
+        for row in rows:
+            print(f"| {row['device']} | {row['gm_id']:g} | {row['length']:g} | {row['vds']:g} | {row['vsb']:g} "
+                  f"| {row['vgs']:.4f} | {row['simulated_gm_id']:.3f} | {row['id']:+.1%} | {row['gm']:+.1%} "
+                  f"| {row['gds']:+.1%} | {row['cgg']:+.1%} |")
+        return 0
     print(f"points = {result['points']}")
     print(f"one_load_s = {result['one_load_s']:.1f}")
     print(f"per_point_s = {result['per_point_s']:.1f}")

@@ -2,6 +2,8 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
+from meadow import pdk
+
 
 class DesignError(Exception):
     pass
@@ -22,7 +24,7 @@ class Transistor:
 
     @property
     def model(self):
-        return f"sky130_fd_pr__{self.kind}_g5v0d10v5"
+        return pdk.kit().model(self.kind)
 
     def instances(self):
         count = self.stack if self.stack > 1 else self.fingers

@@ -9,6 +9,8 @@ import numpy as np
 from meadow import pdk
 from meadow.tables import FORMAT, NOISE, QUANTITIES, TableError, table_path
 
+# positive figures that move nearly exponentially with bias, so they are blended in the logarithm
+GEOMETRIC = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "thermal", "flicker")
 AXES = ("fingers", "widths", "lengths", "temps", "vsb", "vds", "vgs", "noise_vsb", "noise_vds", "noise_vgs",
         "frequencies")
 
@@ -97,13 +99,15 @@ class Table:
         gates = self._bracket("vgs", vgs, "VGS", "V")
         drains = self._bracket("vds", vds, "VDS", "V")
         bodies = self._bracket("vsb", vsb, "VSB", "V")
-        result = dict.fromkeys(QUANTITIES, 0.0)
-        for (l, wl), (b, wb), (d, wd), (g, wg) in itertools.product(lengths, bodies, drains, gates):
-            weight = wl * wb * wd * wg
+        index, fraction = (gates[0][0], 0.0) if len(gates) == 1 else (gates[0][0], gates[1][1])
+        samples = {name: [] for name in QUANTITIES}
+        for (l, wl), (b, wb), (d, wd) in itertools.product(lengths, bodies, drains):
+            weight = wl * wb * wd
             if weight == 0:
                 continue
-            for name in QUANTITIES:
-                result[name] += weight * self.values[name][f, w, l, t, b, d, g]
+            for name, value in self._along_vgs((f, w, l, t, b, d), index, fraction).items():
+                samples[name].append((weight, value))
+        result = combine(samples)
         result["vgs"] = vgs
         return self._derived(result, width * fingers, vds=vds, vsb=vsb, temp=temp)
 
@@ -114,23 +118,42 @@ class Table:
         drains = self._bracket("vds", vds, "VDS", "V")
         bodies = self._bracket("vsb", vsb, "VSB", "V")
         vgs_axis = self.axes["vgs"]
-        result = dict.fromkeys((*QUANTITIES, "vgs"), 0.0)
+        samples = {name: [] for name in (*QUANTITIES, "vgs")}
         for (l, wl), (b, wb), (d, wd) in itertools.product(lengths, bodies, drains):
             weight = wl * wb * wd
             if weight == 0:
                 continue
-            gm = self.values["gm"][f, w, l, t, b, d]
-            current = self.values["id"][f, w, l, t, b, d]
             where = f"W = {width:g} um, L = {self.axes['lengths'][l]:g} um, VDS = {self.axes['vds'][d]:g} V, " \
                     f"VSB = {self.axes['vsb'][b]:g} V, {temp:g} C"
-            index, fraction = strong_branch(gm, current, gm_id, where)
-            for name in QUANTITIES:
-                column = self.values[name][f, w, l, t, b, d]
-                result[name] += weight * (column[index] + fraction * (column[index + 1] - column[index]))
-            result["vgs"] += weight * (vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index]))
+            at = (f, w, l, t, b, d)
+            index, fraction = strong_branch(self.values["gm"][at], self.values["id"][at], gm_id, where)
+            for name, value in self._along_vgs(at, index, fraction).items():
+                samples[name].append((weight, value))
+            samples["vgs"].append((weight, vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])))
+        result = combine(samples)
         result = self._derived(result, width * fingers, vds=vds, vsb=vsb, temp=temp)
         result["gm_id"] = gm_id
         return result
+
+    def _along_vgs(self, at, index, fraction):
+        """Quantities a fraction of the way from one VGS point to the next.
+
+        ln ID is a cubic Hermite curve whose slopes are gm/ID at both ends, and gm/ID itself is linear, so
+        that ID and gm stay within a few tenths of a per cent across a 50 mV step in moderate inversion.
+        """
+        if fraction == 0:
+            return {name: self.values[name][at][index] for name in QUANTITIES}
+        pair = {name: (self.values[name][at][index], self.values[name][at][index + 1]) for name in QUANTITIES}
+        values = {name: blend(name, [(1 - fraction, low), (fraction, high)]) for name, (low, high) in pair.items()}
+        (i0, i1), (g0, g1) = pair["id"], pair["gm"]
+        if i0 > 0 and i1 > 0 and g0 > 0 and g1 > 0:
+            step = self.axes["vgs"][index + 1] - self.axes["vgs"][index]
+            u = fraction
+            h00, h10, h01, h11 = 2 * u**3 - 3 * u**2 + 1, u**3 - 2 * u**2 + u, -2 * u**3 + 3 * u**2, u**3 - u**2
+            log_current = (h00 * math.log(i0) + h10 * step * g0 / i0 + h01 * math.log(i1) + h11 * step * g1 / i1)
+            values["id"] = math.exp(log_current)
+            values["gm"] = values["id"] * ((1 - u) * g0 / i0 + u * g1 / i1)
+        return values
 
     def noise_at(self, *, width, length, vgs, vds, vsb, temp, fingers=1):
         """Thermal factor gamma and flicker figures at a bias of the noise subgrid."""
@@ -140,14 +163,15 @@ class Table:
         drains = self._bracket("noise_vds", vds, "VDS of the noise subgrid", "V")
         bodies = self._bracket("noise_vsb", vsb, "VSB of the noise subgrid", "V")
         frequencies = self.axes["frequencies"]
-        gamma, thermal, flicker = 0.0, 0.0, np.zeros(len(frequencies))
+        samples = []
         for (l, wl), (b, wb), (d, wd), (g, wg) in itertools.product(lengths, bodies, drains, gates):
             weight = wl * wb * wd * wg
-            if weight == 0:
-                continue
-            gamma += weight * self.noise["gamma"][f, w, l, t, b, d, g]
-            thermal += weight * self.noise["thermal"][f, w, l, t, b, d, g]
-            flicker = flicker + weight * self.noise["flicker"][f, w, l, t, b, d, g]
+            if weight > 0:
+                samples.append((weight, (f, w, l, t, b, d, g)))
+        gamma = blend("gamma", [(weight, self.noise["gamma"][at]) for weight, at in samples])
+        thermal = blend("thermal", [(weight, self.noise["thermal"][at]) for weight, at in samples])
+        flicker = np.array([blend("flicker", [(weight, self.noise["flicker"][at][k]) for weight, at in samples])
+                            for k in range(len(frequencies))])
         if not (np.isfinite(gamma) and thermal > 0 and np.all(flicker > 0)):
             raise TableError(f"{self}: no valid noise figure at W = {width:g} um, L = {length:g} um, "
                              f"VGS = {vgs:g} V, VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} C")
@@ -172,6 +196,24 @@ class Table:
         result["gm_gds"] = gm / result["gds"] if result["gds"] > 0 else math.nan
         result["ft"] = gm / (2 * math.pi * result["cgg"])
         return result
+
+
+def blend(name, pairs):
+    """Weighted mean of table values, taken in the logarithm for positive figures of GEOMETRIC."""
+    values = [float(value) for _, value in pairs]
+    if name in GEOMETRIC and all(value > 0 for value in values):
+        return math.exp(sum(weight * math.log(value) for (weight, _), value in zip(pairs, values)))
+    return sum(weight * value for (weight, _), value in zip(pairs, values))
+
+
+def combine(samples):
+    """Blends the corners around a point; gm follows ID and a linear blend of gm/ID, which varies slowly."""
+    result = {name: blend(name, pairs) for name, pairs in samples.items()}
+    currents, gains = [value for _, value in samples["id"]], [value for _, value in samples["gm"]]
+    if all(current > 0 for current in currents) and all(gain > 0 for gain in gains):
+        ratio = sum(weight * gain / current for (weight, gain), current in zip(samples["gm"], currents))
+        result["gm"] = result["id"] * ratio
+    return result
 
 
 def strong_branch(gm, current, target, where):

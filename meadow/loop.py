@@ -5,7 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-TRANSISTORS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+from meadow import pdk
+
+TRANSISTORS = tuple(pdk.kit().devices.values())
 LOADS = ("sky130_fd_pr__cap_mim_m3_1",)
 DRIVE = "loop_drive"
 

@@ -40,10 +40,10 @@ class Geometry:
 
     @property
     def total_width(self):
-        return _number(self.width * self.fingers)
+        return _text(self.width * self.fingers)
 
     def label(self):
-        return f"w={_number(self.width)} l={_number(self.length)} nf={self.fingers}"
+        return f"w={_text(self.width)} l={_text(self.length)} nf={self.fingers}"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -90,8 +90,12 @@ class Grid:
 
 
 def _number(value):
-    """Shortest text of a grid value, so that decks and labels read 0.42 and not 0.42000000000000004."""
-    return float(f"{value:.9g}")
+    """A grid value rounded to nine digits, so that decks and labels read 0.42 and not 0.42000000000000004."""
+    return float(f"{value:.9g}") + 0.0
+
+
+def _text(value):
+    return f"{_number(value):g}"
 
 
 def _frequencies():
@@ -235,7 +239,8 @@ def screen(kit, device, corner, geometries, temps, folder, init, progress=None):
     refused = []
     for _ in range(len(geometries) + 1):
         text = template.render(model=kit.model(device), corner=corner, library=kit.library_path(),
-                               geometries=list(remaining.values()), temps=temps, bias=sign * 1.0)
+                               geometries=list(remaining.values()), temps=[_text(temp) for temp in temps],
+                               bias=_text(sign * 1.0))
         code, output, log = run_ngspice(folder, "screen.sp", text, init)
         try:
             found = refusal(output)
@@ -265,12 +270,12 @@ def render_sweep(kit, device, corner, grid, geometries):
     sign = -1 if device == "pfet" else 1
     blocks = []
     for index, temp in enumerate(grid.temps):
-        sweeps = [(_number(-sign * vsb), _number(sign * vds)) for vsb in grid.vsb for vds in grid.vds]
-        noise = [(_number(-sign * vsb), _number(sign * vds), _number(sign * vgs))
+        sweeps = [(_text(-sign * vsb), _text(sign * vds)) for vsb in grid.vsb for vds in grid.vds]
+        noise = [(_text(-sign * vsb), _text(sign * vds), _text(sign * vgs))
                  for vsb in grid.noise_vsb for vds in grid.noise_vds for vgs in grid.noise_vgs]
-        blocks.append({"index": index, "temp": _number(temp), "sweeps": sweeps, "noise": noise})
-    vgs = f"{_number(sign * grid.vgs_start)} {_number(sign * grid.vgs_stop)} {_number(sign * grid.vgs_step)}"
-    instances = [{"name": geometry.name, "total_width": geometry.total_width, "length": geometry.length,
+        blocks.append({"index": index, "temp": _text(temp), "sweeps": sweeps, "noise": noise})
+    vgs = f"{_text(sign * grid.vgs_start)} {_text(sign * grid.vgs_stop)} {_text(sign * grid.vgs_step)}"
+    instances = [{"name": geometry.name, "total_width": geometry.total_width, "length": _text(geometry.length),
                   "fingers": geometry.fingers, "path": kit.instance(geometry.name, device)} for geometry in geometries]
     template = environment().get_template("tables_sweep.sp.j2")
     return template.render(model=kit.model(device), corner=corner, library=kit.library_path(), geometries=instances,
@@ -454,6 +459,46 @@ def build(kit, device, corner, grid, folder, output, init=None, progress=None):
     os.replace(partial, output)
     meta["seconds"]["total"] = round(time.monotonic() - started, 1)
     return meta
+
+
+# SECOND SIMULATION
+def direct(kit, device, corner, folder, *, width, length, vgs, vds, vsb, temp=27, step=0.005):
+    """One transistor on its own: operating point, central differences, AC and noise, for checking tables."""
+    sign = -1 if device == "pfet" else 1
+    values = {"library": kit.library_path(), "corner": kit.check_corner(corner), "model": kit.model(device),
+              "path": kit.instance("dut", device), "width": _text(width), "length": _text(length),
+              "temp": _text(temp)}
+    for name, value, polarity in (("vg", vgs, sign), ("vd", vds, sign), ("vb", vsb, -sign)):
+        values[name] = _text(polarity * value)
+        values[f"{name}_up"] = _text(polarity * (value + step))
+        values[f"{name}_down"] = _text(polarity * (value - step))
+    deck = environment().get_template("tables_direct.sp.j2").render(**values)
+    folder = Path(folder)
+    code, output, log = run_ngspice(folder, "direct.sp", deck, kit.init)
+    errors = _errors(output)
+    if code != 0 or errors:
+        raise TableError(f"ngspice failed on {folder / 'direct.sp'} ({errors[0] if errors else f'exit {code}'}); see {log}")
+    if "noise_plot = Noise Spectral Density Curves" not in output:
+        raise TableError(f"{log}: the noise figures are not from a noise spectrum")
+    found = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", output, re.M)}
+    expected = ("gm_op", "vth_op", "vdsat_op", "id_terminal", "id_gate_up", "id_gate_down", "id_drain_up",
+                "id_drain_down", "id_body_up", "id_body_down", "cgg_ac", "current_gain", "cgd_ac", "noise_low",
+                "noise_high")
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise TableError(f"{log}: no figure {', '.join(missing)}")
+    # the zero-volt source reads the drain current of a pfet as negative
+    currents = {name: sign * value for name, value in found.items() if name.startswith("id_")}
+    return {
+        **{name: found[name] for name in ("gm_op", "vth_op", "vdsat_op", "cgg_ac", "cgd_ac")},
+        "id": currents["id_terminal"],
+        "gm_difference": (currents["id_gate_up"] - currents["id_gate_down"]) / (2 * step),
+        "gds_difference": (currents["id_drain_up"] - currents["id_drain_down"]) / (2 * step),
+        "gmbs_difference": -(currents["id_body_up"] - currents["id_body_down"]) / (2 * step),
+        "ft_gain": found["current_gain"] * 1e7,
+        "noise_1k": found["noise_low"] ** 2,
+        "noise_100k": found["noise_high"] ** 2,
+    }
 
 
 def table_path(folder, device, corner):

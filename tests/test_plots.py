@@ -34,3 +34,12 @@ def test_benchmark_agrees_point_by_point(tmp_path):
     assert result["points"] == 1
     assert result["largest_gm_difference"] < 1e-6
     assert result["ratio"] == pytest.approx(result["per_point_s"] / result["one_load_s"])
+
+
+def test_accuracy_between_grid_points(test_tables, tmp_path):
+    # VDS and VSB between grid points of the test grid, L on one
+    rows = benchmark.accuracy(tmp_path, test_tables[0], points=((12.0, 1.0, 1.0, 0.25),))
+    assert [row["device"] for row in rows] == ["nfet", "pfet"]
+    for row in rows:
+        assert row["simulated_gm_id"] == pytest.approx(12.0, rel=0.05)
+        assert abs(row["id"]) < 0.1 and abs(row["gm"]) < 0.1 and abs(row["cgg"]) < 0.05

@@ -92,50 +92,30 @@ def test_missing_ngspice_fails(monkeypatch):
 
 
 # AGAINST A DIRECT SIMULATION
-def direct(root, tmp_path, device, width, length, vgs, vds, vsb, step=0.005):
-    kit = pdk.kit()
-    sign = -1 if device == "pfet" else 1
-    values = {"library": kit.library_path(), "model": kit.model(device), "path": kit.instance("dut", device),
-              "width": width, "length": length}
-    for name, value, polarity in (("vg", vgs, sign), ("vd", vds, sign), ("vb", vsb, -sign)):
-        values[name] = polarity * value
-        values[f"{name}_up"] = polarity * (value + step)
-        values[f"{name}_down"] = polarity * (value - step)
-    deck = (root / "tests" / "cases" / "tables_direct.sp").read_text().format(**values)
-    code, output, log = tables.run_ngspice(tmp_path, "direct.sp", deck, kit.init)
-    assert code == 0 and not tables._errors(output), log.read_text()
-    assert "noise_plot = Noise Spectral Density Curves" in output
-    result = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", output, re.M)}
-    # terminal current into the drain, as a magnitude
-    for name in [name for name in result if name.startswith("id_")]:
-        result[name] *= sign
-    return result, step
-
-
 @pytest.mark.parametrize("device, vgs", [("nfet", 1.0), ("pfet", 1.2)])
-def test_table_against_a_direct_simulation(test_tables, root, tmp_path, device, vgs):
+def test_table_against_a_direct_simulation(test_tables, tmp_path, device, vgs):
     found = table(test_tables, device)
     where = dict(width=5, length=1, vgs=vgs, vds=1.5, vsb=0.5, temp=27)
     value = found.point(**where)
-    sim, step = direct(root, tmp_path, device, 5, 1, vgs, 1.5, 0.5)
+    sim = tables.direct(pdk.kit(), device, "tt", tmp_path, **where)
 
     assert value["gm"] == pytest.approx(sim["gm_op"], rel=0.01)
-    assert value["id"] == pytest.approx(sim["id_terminal"], rel=0.01)
+    assert value["id"] == pytest.approx(sim["id"], rel=0.01)
     assert value["vth"] == pytest.approx(sim["vth_op"], rel=0.01)
     assert value["vdsat"] == pytest.approx(sim["vdsat_op"], rel=0.01)
     # derivatives of the terminal current
-    assert value["gm"] == pytest.approx((sim["id_gate_up"] - sim["id_gate_down"]) / (2 * step), rel=0.02)
-    assert value["gds"] == pytest.approx((sim["id_drain_up"] - sim["id_drain_down"]) / (2 * step), rel=0.05)
-    assert value["gmbs"] == pytest.approx(-(sim["id_body_up"] - sim["id_body_down"]) / (2 * step), rel=0.05)
+    assert value["gm"] == pytest.approx(sim["gm_difference"], rel=0.02)
+    assert value["gds"] == pytest.approx(sim["gds_difference"], rel=0.05)
+    assert value["gmbs"] == pytest.approx(sim["gmbs_difference"], rel=0.05)
     # capacitances and transit frequency from small-signal AC
     assert value["cgg"] == pytest.approx(sim["cgg_ac"], rel=0.02)
     assert value["cgd"] == pytest.approx(sim["cgd_ac"], rel=0.02)
-    assert value["ft"] == pytest.approx(sim["current_gain"] * 1e7, rel=0.05)
+    assert value["ft"] == pytest.approx(sim["ft_gain"], rel=0.05)
     # total drain noise at 1 kHz and 100 kHz from the thermal and flicker parts
     noise = found.noise_at(**where)
     high = noise["flicker_1k"] * 100 ** -noise["flicker_exponent"]
-    assert noise["thermal"] + noise["flicker_1k"] == pytest.approx(sim["noise_low"] ** 2, rel=0.03)
-    assert noise["thermal"] + high == pytest.approx(sim["noise_high"] ** 2, rel=0.03)
+    assert noise["thermal"] + noise["flicker_1k"] == pytest.approx(sim["noise_1k"], rel=0.03)
+    assert noise["thermal"] + high == pytest.approx(sim["noise_100k"], rel=0.03)
     assert 0.3 < noise["gamma"] < 3
 
 

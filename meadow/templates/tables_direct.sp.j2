@@ -1,39 +1,40 @@
 Direct operating point, finite differences, AC and noise of one kit transistor
-.lib {library} tt
-vg g 0 dc {vg} ac 1
-vd d 0 dc {vd}
-vb b 0 dc {vb}
+.lib {{ library }} {{ corner }}
+vg g 0 dc {{ vg }} ac 1
+vd d 0 dc {{ vd }}
+vb b 0 dc {{ vb }}
 vm d dm 0
 hn nout 0 vm 1
-xdut dm g 0 b {model} w={width} l={length} nf=1
+xdut dm g 0 b {{ model }} w={{ width }} l={{ length }} nf=1
 
 .control
+option temp={{ temp }}
 op
-echo "gm_op = $&@{path}[gm]"
-echo "vth_op = $&@{path}[vth]"
-echo "vdsat_op = $&@{path}[vdsat]"
+echo "gm_op = $&@{{ path }}[gm]"
+echo "vth_op = $&@{{ path }}[vth]"
+echo "vdsat_op = $&@{{ path }}[vdsat]"
 echo "id_terminal = $&vm#branch"
-alter vg dc={vg_up}
+alter vg dc={{ vg_up }}
 op
 echo "id_gate_up = $&vm#branch"
-alter vg dc={vg_down}
+alter vg dc={{ vg_down }}
 op
 echo "id_gate_down = $&vm#branch"
-alter vg dc={vg}
-alter vd dc={vd_up}
+alter vg dc={{ vg }}
+alter vd dc={{ vd_up }}
 op
 echo "id_drain_up = $&vm#branch"
-alter vd dc={vd_down}
+alter vd dc={{ vd_down }}
 op
 echo "id_drain_down = $&vm#branch"
-alter vd dc={vd}
-alter vb dc={vb_up}
+alter vd dc={{ vd }}
+alter vb dc={{ vb_up }}
 op
 echo "id_body_up = $&vm#branch"
-alter vb dc={vb_down}
+alter vb dc={{ vb_down }}
 op
 echo "id_body_down = $&vm#branch"
-alter vb dc={vb}
+alter vb dc={{ vb }}
 ac lin 1 1e5 1e5
 let cgg_ac = -imag(vg#branch) / (2 * pi * 1e5)
 echo "cgg_ac = $&cgg_ac"

@@ -2,7 +2,7 @@
 
 Meadow sizes a low-noise charge-sensitive amplifier (CSA) for a hybrid-pixel test channel on SKY130 thick-oxide devices at 3.3 V. It renders the CSA's netlist from a design file through Jinja2 templates, writes its layout as Magic Tcl, and signs the cell off with ngspice benches on the extracted netlist. The input pad network (padnet) and the 4:1 monitor multiplexer (mux4) follow once the CSA is signed off.
 
-The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables, the equation layer and the sizing pass that will choose these sizes are not built yet, and signoff/pending lists them with every other open item.
+The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables of the two thick-oxide devices are built (doc/tables.md). The equation layer and the sizing pass that will read them and choose the sizes are not built yet, and signoff/pending lists them with every other open item.
 
 ## Commands
 
@@ -11,11 +11,13 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables, 
 | `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, and runs `signoff run signoff/csa.toml` |
 | `make test` | runs the tests (pytest) |
 
-`make netlist` and `make layout` run the first two steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
+`make netlist` and `make layout` run the first two steps alone.
+
+The gm/ID tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). `make tables-sizing` builds the sizing grid that CI builds, `make tables` the full grid, and `make plots` redraws the plots in doc/tables from build/tables. The tables land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
 
 ## Tools
 
-Meadow needs Python 3.11 with Jinja2, and on PATH ngspice, Magic, Netgen and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
+Meadow needs Python 3.11 with Jinja2 and NumPy (Matplotlib for the plots and the tests), and on PATH ngspice, Magic, Netgen and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
 
 Every package that the specification names is served on this machine, so no substitute is used.
 
@@ -41,7 +43,7 @@ No deck names a device, because extraction renumbers them. The startup and zout 
 | Folder | Contents |
 |---|---|
 | meadow/ | the package and its templates |
-| designs/ | sizing choices, one TOML file a design |
+| designs/ | sizing choices, one TOML file a design, and the table grids (tables.toml) |
 | cells/ | generated schematics, each naming the command that wrote it |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | configurations, copies of the locked limits, and the pending list |
@@ -64,6 +66,6 @@ The faults on the pad network and the guard-ring check wait for those parts and 
 
 ## CI
 
-`bash .ci/run` installs the Python packages it uses, runs `make test`, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
+`bash .ci/run` installs the Python packages it uses, runs `make test`, builds the gm/ID tables on the sizing grid, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
 
-A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 1 min 10 s on 2026-12-23, against the 45 min budget. The gm/ID tables, which are not built yet, will add to that.
+A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 5 min 39 s on 2026-12-23, against the 45 min budget. The tests took 70 s of that and the sizing-grid tables about 3 min 20 s.
