@@ -119,6 +119,17 @@ def test_table_against_a_direct_simulation(test_tables, tmp_path, device, vgs):
     assert 0.3 < noise["gamma"] < 3
 
 
+@pytest.mark.parametrize("device, temp", [("nfet", 85), ("pfet", -40)])
+def test_table_temperature_against_a_direct_simulation(test_tables, tmp_path, device, temp):
+    # the deck sets .temp in the netlist, the table sets the option inside one model load
+    where = dict(width=1, length=4, vgs=1.2, vds=0.5, vsb=0, temp=temp)
+    value = table(test_tables, device).point(**where)
+    sim = tables.direct(pdk.kit(), device, "tt", tmp_path, **where)
+    assert value["gm"] == pytest.approx(sim["gm_op"], rel=0.01)
+    assert value["id"] == pytest.approx(sim["id"], rel=0.01)
+    assert value["vth"] == pytest.approx(sim["vth_op"], rel=0.01)
+
+
 def test_weak_inversion_gm_id_against_the_slope(test_tables):
     # in weak inversion ID rises by e for every n U_T of VGS, so gm/ID = 1/(n U_T)
     nfet = table(test_tables, "nfet")
@@ -369,3 +380,13 @@ def test_highest_crossing_is_taken():
     assert index == 4
     index, fraction = lookup.strong_branch(ratio, current, 25.0, "test")
     assert index == 1
+
+
+def test_direct_simulation_without_its_figures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "run_ngspice", lambda folder, deck, text, init: (0, "gm_op = 1e-5\n", folder / "x.log"))
+    with pytest.raises(tables.TableError, match="not from a noise spectrum"):
+        tables.direct(pdk.kit(), "nfet", "tt", tmp_path, width=5, length=1, vgs=1, vds=1.5, vsb=0)
+    output = "noise_plot = Noise Spectral Density Curves\ngm_op = 1e-5\n"
+    monkeypatch.setattr(tables, "run_ngspice", lambda folder, deck, text, init: (0, output, folder / "x.log"))
+    with pytest.raises(tables.TableError, match="no figure vth_op"):
+        tables.direct(pdk.kit(), "nfet", "tt", tmp_path, width=5, length=1, vgs=1, vds=1.5, vsb=0)

@@ -7,8 +7,9 @@ vm d dm 0
 hn nout 0 vm 1
 xdut dm g 0 b {{ model }} w={{ width }} l={{ length }} nf=1
 
+.temp {{ temp }}
+
 .control
-option temp={{ temp }}
 op
 echo "gm_op = $&@{{ path }}[gm]"
 echo "vth_op = $&@{{ path }}[vth]"

@@ -28,14 +28,14 @@ designs/tables.toml holds the grids. CI builds the sizing grid and `make tables`
 | | sizing | full |
 |---|---|---|
 | Finger widths | 0.42, 1, 2, 5, 10 µm | 0.42 to 10 µm, 10 values |
-| Lengths | 0.5 to 20 µm, 12 values | 0.5 to 20 µm, 20 values |
+| Lengths | 0.5 to 20 µm, 14 values | 0.5 to 20 µm, 20 values |
 | VGS | 0 to 3.3 V in 50 mV | 0 to 3.3 V in 25 mV |
 | VDS | 12 values, 0 to 3.3 V | 16 values, 0 to 3.3 V |
 | VSB | 8 values, 0 to 3.3 V | 10 values, 0 to 3.3 V |
 | Temperatures | −40, 27, 85 °C | −40, 27, 85 °C |
 | Noise subgrid | 15 VGS × 4 VDS × 3 VSB | 16 VGS × 6 VDS × 4 VSB |
-| Geometries a table | 60 | 200 |
-| Table file | 43 MB | FULLSIZE |
+| Geometries a table | 70 | 200 |
+| Table file | 50 MB | 469 MB |
 
 ## Lookup
 
@@ -48,7 +48,22 @@ meadow.lookup.load(device, corner) opens one table and checks its kit, format an
 | `noise_at(width, length, vgs, vds, vsb, temp)` | γ, S_id, flicker at 1 kHz, flicker exponent, gate-referred flicker and corner |
 | `worst(tables, figure, lowest, ...)` | the corner and temperature of the least or greatest figure |
 
-Interpolation is linear in VGS, VDS and VSB and logarithmic in L. Finger width, finger count and temperature must be tabulated values. A lookup outside the grid, in a missing or unreadable table, at a refused geometry or where the table holds no finite value raises an error and never extrapolates.
+Finger width, finger count and temperature must be tabulated values. Between grid points the lookup weighs VGS, VDS and VSB linearly and L by its logarithm. Positive figures (ID, the conductances, the capacitances and the noise densities) are blended in their logarithm, because they move nearly exponentially with bias. Along VGS, ln ID follows a cubic Hermite curve whose end slopes are the tabulated gm/ID, gm/ID itself is linear, and gm is their product. A lookup outside the grid, in a missing or unreadable table, at a refused geometry or where the table holds no finite value raises an error and never extrapolates.
+
+Plain linear blending was tried first and was 18% low in gm and 28% high in ID at a point off the grid in VGS, L and VSB, mostly from VSB. The present scheme gives the figures below between grid points of the sizing grid at tt, 27 °C and W = 5 µm (`python3 -m meadow.benchmark --accuracy`, 2026-12-23). Each row looks up the device by gm/ID and runs the direct-simulation deck at the VGS it returns.
+
+| Device | gm/ID | L (µm) | VDS (V) | VSB (V) | VGS (V) | simulated gm/ID | ID | gm | gds | Cgg |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nfet | 15 | 1.2 | 1.2 | 0.3 | 0.9819 | 15.069 | +1.4% | +0.9% | +6.5% | +0.1% |
+| nfet | 10 | 5 | 0.8 | 0.6 | 1.1882 | 9.997 | +1.0% | +1.0% | +6.6% | +0.2% |
+| nfet | 5 | 15 | 2.2 | 0 | 1.1721 | 4.982 | +0.0% | +0.4% | +2.5% | +0.1% |
+| nfet | 18 | 3.5 | 1.7 | 0.4 | 0.9677 | 18.164 | +2.5% | +1.5% | +2.6% | +0.1% |
+| pfet | 15 | 1.2 | 1.2 | 0.3 | 1.1639 | 15.043 | +0.9% | +0.7% | +3.5% | +0.2% |
+| pfet | 10 | 5 | 0.8 | 0.6 | 1.3651 | 9.996 | +1.0% | +1.0% | +4.3% | +0.1% |
+| pfet | 5 | 15 | 2.2 | 0 | 1.3866 | 4.981 | +0.0% | +0.4% | -0.1% | +0.0% |
+| pfet | 18 | 3.5 | 1.7 | 0.4 | 1.1429 | 18.143 | +1.6% | +0.8% | +0.6% | +0.2% |
+
+gds is the weakest figure between grid points, up to 6.6% here, because it bends sharply with VDS near saturation and with L near the model's length bins. The sizing grid has 0.7 µm and 1.25 µm among its lengths for that reason, which took the nfet gds error at L = 1.2 µm from 15.4% to 6.5%.
 
 gm/ID is not monotonic in VGS for the long devices. Below about a picoampere the kit's long-length bins give a second, steeper plateau (near 33 /V for nfet at L = 8 µm to 20 µm), under the moderate-inversion bump near 18 /V. `at_gm_id` therefore takes the crossing at the highest VGS, which is the one a sizing means.
 
@@ -77,7 +92,7 @@ Note that γ here is S_id/(4kT gm) with the model's own channel noise (tnoimod =
 
 ## Checks
 
-Each kind of figure in the tables is compared at one point with a second simulation or a hand calculation (tests/test_tables.py). The points are W = 5 µm, L = 1 µm, VDS = 1.5 V, VSB = 0.5 V, 27 °C at tt, with VGS = 1.0 V for nfet and 1.2 V for pfet, and the second simulation is a separate deck of one transistor (tests/cases/tables_direct.sp).
+Each kind of figure in the tables is compared at one point with a second simulation or a hand calculation (tests/test_tables.py). The points are W = 5 µm, L = 1 µm, VDS = 1.5 V, VSB = 0.5 V, 27 °C at tt, with VGS = 1.0 V for nfet and 1.2 V for pfet. The second simulation is a separate deck of one transistor (meadow/templates/tables_direct.sp.j2), which sets its temperature with `.temp` where the tables set it inside the one model load. gm, ID and vth are also compared at 85 °C for nfet and −40 °C for pfet (W = 1 µm, L = 4 µm, VGS = 1.2 V, VDS = 0.5 V).
 
 | Figure | Compared with | Within |
 |---|---|---|
