@@ -91,17 +91,23 @@ class Table:
                                  f"nf = {fingers} ({reason})")
         return f, w, lengths
 
+    def _place(self, fingers, width, length, temp, vds, vsb, prefix=""):
+        """Indices of the geometry and temperature, and the weighted neighbours in L, VSB and VDS."""
+        f, w, lengths = self._geometry(fingers, width, length)
+        t = self._exact("temps", temp, "temperature (C)")
+        where = " of the noise subgrid" if prefix else ""
+        bodies = self._bracket(prefix + "vsb", vsb, "VSB" + where, "V")
+        drains = self._bracket(prefix + "vds", vds, "VDS" + where, "V")
+        return f, w, t, itertools.product(lengths, bodies, drains)
+
     # LOOKUPS
     def point(self, *, width, length, vgs, vds, vsb, temp, fingers=1):
         """Every quantity at a bias, interpolated in L (logarithmically), VGS, VDS and VSB."""
-        f, w, lengths = self._geometry(fingers, width, length)
-        t = self._exact("temps", temp, "temperature (C)")
+        f, w, t, neighbours = self._place(fingers, width, length, temp, vds, vsb)
         gates = self._bracket("vgs", vgs, "VGS", "V")
-        drains = self._bracket("vds", vds, "VDS", "V")
-        bodies = self._bracket("vsb", vsb, "VSB", "V")
         index, fraction = (gates[0][0], 0.0) if len(gates) == 1 else (gates[0][0], gates[1][1])
         samples = {name: [] for name in QUANTITIES}
-        for (l, wl), (b, wb), (d, wd) in itertools.product(lengths, bodies, drains):
+        for (l, wl), (b, wb), (d, wd) in neighbours:
             weight = wl * wb * wd
             if weight == 0:
                 continue
@@ -113,13 +119,10 @@ class Table:
 
     def at_gm_id(self, gm_id, *, width, length, vds, vsb, temp, fingers=1):
         """Every quantity, VGS among them, at the highest VGS where gm/ID takes the given value."""
-        f, w, lengths = self._geometry(fingers, width, length)
-        t = self._exact("temps", temp, "temperature (C)")
-        drains = self._bracket("vds", vds, "VDS", "V")
-        bodies = self._bracket("vsb", vsb, "VSB", "V")
+        f, w, t, neighbours = self._place(fingers, width, length, temp, vds, vsb)
         vgs_axis = self.axes["vgs"]
         samples = {name: [] for name in (*QUANTITIES, "vgs")}
-        for (l, wl), (b, wb), (d, wd) in itertools.product(lengths, bodies, drains):
+        for (l, wl), (b, wb), (d, wd) in neighbours:
             weight = wl * wb * wd
             if weight == 0:
                 continue
@@ -157,14 +160,11 @@ class Table:
 
     def noise_at(self, *, width, length, vgs, vds, vsb, temp, fingers=1):
         """Thermal factor gamma and flicker figures at a bias of the noise subgrid."""
-        f, w, lengths = self._geometry(fingers, width, length)
-        t = self._exact("temps", temp, "temperature (C)")
+        f, w, t, neighbours = self._place(fingers, width, length, temp, vds, vsb, prefix="noise_")
         gates = self._bracket("noise_vgs", vgs, "VGS of the noise subgrid", "V")
-        drains = self._bracket("noise_vds", vds, "VDS of the noise subgrid", "V")
-        bodies = self._bracket("noise_vsb", vsb, "VSB of the noise subgrid", "V")
         frequencies = self.axes["frequencies"]
         samples = []
-        for (l, wl), (b, wb), (d, wd), (g, wg) in itertools.product(lengths, bodies, drains, gates):
+        for ((l, wl), (b, wb), (d, wd)), (g, wg) in itertools.product(neighbours, gates):
             weight = wl * wb * wd * wg
             if weight > 0:
                 samples.append((weight, (f, w, l, t, b, d, g)))

@@ -35,7 +35,7 @@ def test_refused_geometry_is_recorded_and_left_out(plain_tables):
     found, meta, messages = plain_tables
     refused = {(entry["fingers"], entry["width_um"], entry["length_um"]): entry["reason"] for entry in meta["refused"]}
     assert refused[(4, 5.0, 0.5)] == "Pclm = -0.576224 is not positive."
-    assert any("refused w=5.0 l=0.5 nf=4" in message for message in messages)
+    assert any("refused w=5 l=0.5 nf=4" in message for message in messages)
     assert not found.valid[1, 1, 0]
     with pytest.raises(tables.TableError, match="refused W = 5 um, L = 0.5 um, nf = 4 .*Pclm"):
         found.point(width=5, length=0.5, vgs=1.0, vds=1.5, vsb=0, temp=27, fingers=4)
