@@ -51,9 +51,12 @@ named.
        18 µm at 3.6 µA (gm/ID of 2.0) and M4 is four parallel fingers of
        5 µm × 1 µm at 2.98 µA (gm/ID of 18). The noise bench gives 154 e- at
        ss on the extracted netlist without the pad network, so spec:enc
-       stays pending until padnet exists. The equation layer against .noise
-       at one point and the agreement proof are planned (steps: equations,
-       proof).
+       stays pending until padnet exists. The gm/ID tables give the slope
+       factor (n = 2.24 for the nfet in weak inversion at L = 1 µm) and a
+       channel-noise factor γ = S_id/(4kT gm) of 1.33 for the nfet at
+       gm/ID = 15, well above the 0.72 the plan took (doc/tables.md). The
+       equation layer against .noise at one point and the agreement proof
+       are planned (steps: equations, proof).
    * - R3
      - At cap high C_F is 11.24 fF (14.25 mV/ke- before h), so h1 + h2 must
        stay at or below 0.21 at ss. With the paper's I_K of 25 nA, ss gives

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meadow import pdk, rawfile
+from meadow import rawfile
 from meadow.netlist import environment
 
 # saved from the kit's transistor at every point; the overlap terms are folded into the totals
@@ -442,11 +442,17 @@ def build(kit, device, corner, grid, folder, output, init=None, progress=None):
     valid = np.zeros(main_shape[:3], dtype=bool)
     for geometry in accepted:
         valid[_position(grid, geometry)] = True
+    for quantity in QUANTITIES:
+        missing = int(np.count_nonzero(~np.isfinite(arrays[quantity][valid])))
+        if missing:
+            raise TableError(f"{folder / 'sweep.sp'}: {missing} points of {quantity} are not finite; see {log}")
+    # the kit's nfet gives a negative channel noise when fully on in triode, which ngspice reads as nan
+    unreadable = int(np.count_nonzero(~np.isfinite(noise["gamma"][valid])))
     meta = {
         "format": FORMAT, "kit": kit.name, "library": str(kit.library_path()), "device": device,
         "model": kit.model(device), "corner": corner, "grid": grid.name, "axes": grid.describe(),
         "temperatures_c": list(grid.temps), "ngspice": version, "init": list(init),
-        "geometries": len(geometries), "refused": refused,
+        "geometries": len(geometries), "refused": refused, "noise_points_without_figure": unreadable,
         "seconds": {"screen": round(screened, 1), "sweep": round(swept, 1)},
         "units": {"id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cgs": "F", "cgd": "F", "vth": "V",
                   "vdsat": "V", "thermal": "A2/Hz", "flicker": "A2/Hz", "widths": "um", "lengths": "um"},

@@ -390,3 +390,13 @@ def test_direct_simulation_without_its_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "run_ngspice", lambda folder, deck, text, init: (0, output, folder / "x.log"))
     with pytest.raises(tables.TableError, match="no figure vth_op"):
         tables.direct(pdk.kit(), "nfet", "tt", tmp_path, width=5, length=1, vgs=1, vds=1.5, vsb=0)
+
+
+def test_noise_without_a_figure_is_refused(test_tables, tmp_path):
+    with np.load(test_tables[0] / "nfet_tt.npz") as data:
+        arrays = {name: data[name] for name in data.files}
+    arrays["noise_thermal"][0, 1, 1, 1, 0, 0, 1] = np.nan
+    np.savez(tmp_path / "nfet_tt.npz", **arrays)
+    broken = lookup.load("nfet", "tt", folder=tmp_path)
+    with pytest.raises(tables.TableError, match="no valid noise figure"):
+        broken.noise_at(width=5, length=1, vgs=1.0, vds=1.5, vsb=0, temp=27)

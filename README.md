@@ -10,10 +10,13 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 |---|---|
 | `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, and runs `signoff run signoff/csa.toml` |
 | `make test` | runs the tests (pytest) |
+| `make tables` | builds the gm/ID tables on the full grid into build/tables (outside CI) |
+| `make tables-sizing` | builds them on the sizing grid, as CI does |
+| `make plots` | redraws the plots in doc/tables from build/tables |
 
-`make netlist` and `make layout` run the first two steps alone.
+`make netlist` and `make layout` run the first two steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
 
-The gm/ID tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). `make tables-sizing` builds the sizing grid that CI builds, `make tables` the full grid, and `make plots` redraws the plots in doc/tables from build/tables. The tables land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
+The tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). They land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. `python3 -m meadow.benchmark` times one model load against one ngspice run a point, and `python3 -m meadow.benchmark --accuracy` holds lookups between grid points against direct simulations.
 
 ## Tools
 

@@ -11,6 +11,8 @@ Each deck places every geometry of the grid as its own instance between ideal so
 - From these the lookup gives gm/ID, ID/W (A/m, which equals µA/µm), gm/gds and fT = gm/(2π Cgg).
 - Noise comes from .noise on a coarser subgrid of the same bias points, in the same deck. All drains share the output, and ngspice's noise summary keeps each instance's channel noise (`id`) and flicker noise (`1overf`) apart, at 1, 10 and 100 kHz. The tables store the channel noise S_id, the flicker noise at each frequency and γ = S_id/(4kT gm). The lookup adds the flicker exponent, the flicker noise referred to the gate at 1 kHz and the flicker corner.
 
+Where the kit's nfet is fully on in triode (for example VGS = 2.5 V at VDS = 0.3 V) its model gives a negative channel noise, which ngspice reads as not a number. The table keeps those points empty, the manifest counts them, and the lookup refuses them. Every other figure must be finite at every point of an accepted geometry, or the build stops.
+
 The decks use the kit's start-up line `set ngbehavior=hsa`, as the kit's spinit and every sign-off simulation do, and one thread. The sweep also sets `ng_nomodcheck`. Each table runs in its own folder under build/tables/runs, which keeps the decks and logs.
 
 ## Screening
