@@ -53,7 +53,7 @@ named.
        ss on the extracted netlist without the pad network, so spec:enc
        stays pending until padnet exists. The gm/ID tables give the slope
        factor (n = 2.24 for the nfet in weak inversion at L = 1 µm) and a
-       channel-noise factor γ = S_id/(4kT gm) of 1.33 for the nfet at
+       channel-noise factor γ = S_id/(4kT gm) of 1.23 for the nfet at
        gm/ID = 15, well above the 0.72 the plan took (doc/tables.md). The
        equation layer against .noise at one point and the agreement proof
        are planned (steps: equations, proof).

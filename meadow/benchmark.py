@@ -16,14 +16,18 @@ def grid(lengths=LENGTHS, gates=GATES):
                        vgs_start=gates[0], vgs_stop=gates[-1], vgs_step=step, vds=(1.5,), vsb=(0.0,), temps=(27.0,),
                        noise_vgs=(gates[0],), noise_vds=(1.5,), noise_vsb=(0.0,))
 
-def run(folder, device="nfet", corner="tt", lengths=LENGTHS, gates=GATES):
+def run(folder, device="nfet", corner="tt", lengths=LENGTHS, gates=GATES, repeats=3):
     """One model load for every point against one ngspice run a point, on the same points."""
     kit = pdk.kit()
     folder = Path(folder)
     whole = grid(lengths, gates)
-    started = time.monotonic()
-    tables.build(kit, device, corner, whole, folder / "one", folder / "one.npz")
-    one_load = time.monotonic() - started
+    # the one-load run is short beside the disk cache and clock, so it is repeated and the median taken
+    times = []
+    for _ in range(repeats):
+        started = time.monotonic()
+        tables.build(kit, device, corner, whole, folder / "one", folder / "one.npz")
+        times.append(time.monotonic() - started)
+    one_load = sorted(times)[len(times) // 2]
     shared = lookup.Table(folder / "one.npz")
 
     started = time.monotonic()

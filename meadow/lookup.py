@@ -1,7 +1,7 @@
 import itertools
-import zipfile
 import json
 import math
+import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +26,8 @@ def load(device, corner, folder="build/tables", kit=None):
     table = Table(path)
     if table.meta.get("kit") != kit.name:
         raise TableError(f"{path} was made for kit {table.meta.get('kit')!r}, not {kit.name}")
+    if (table.device, table.corner) != (device, corner):
+        raise TableError(f"{path} holds {table.device} at {table.corner}, not {device} at {corner}")
     return table
 
 
@@ -37,7 +39,7 @@ class Table:
                 self.meta = json.loads(str(data["meta"]))
                 self.axes = {name: np.array(data[name]) for name in AXES}
                 self.valid = np.array(data["valid"])
-                self.values = {name: np.array(data[name], dtype=float) for name in QUANTITIES}
+                self.values = {name: np.array(data[name]) for name in QUANTITIES}
                 self.noise = {name: np.array(data[f"noise_{name}"]) for name in NOISE}
         except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path}: not a readable table ({error})") from None
@@ -141,8 +143,8 @@ class Table:
     def _along_vgs(self, at, index, fraction):
         """Quantities a fraction of the way from one VGS point to the next.
 
-        ln ID is a cubic Hermite curve whose slopes are gm/ID at both ends, and gm/ID itself is linear, so
-        that ID and gm stay within a few tenths of a per cent across a 50 mV step in moderate inversion.
+        ln ID is a cubic Hermite curve whose end slopes are the tabulated gm/ID, and gm/ID itself is linear,
+        because ID is close to exponential in VGS below strong inversion.
         """
         if fraction == 0:
             return {name: self.values[name][at][index] for name in QUANTITIES}

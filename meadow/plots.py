@@ -72,6 +72,34 @@ def draw(folder, output, lengths=LENGTHS, corners=CORNERS):
     return written
 
 
+def summary(folder, corner="tt", short=1, long=8):
+    """Rows of the figures that doc/tables.md quotes, as Markdown."""
+    thermal_voltage = 1.380649e-23 * (TEMP + 273.15) / 1.602176634e-19
+    where = dict(width=WIDTH, vds=VDS, vsb=VSB, temp=TEMP)
+    columns = {}
+    for device in ("nfet", "pfet"):
+        table = lookup.load(device, corner, folder=folder)
+        data = curve(table, short)
+        weak = data["gm_id"][(data["id_w"] >= 1e-6) & (data["id_w"] <= 1e-4)]
+        if not len(weak):
+            raise TableError(f"{table}: no point between 1e-6 and 1e-4 A/m at L = {short:g} um")
+        plateau = float(np.median(weak))
+        rows = [f"{plateau:.1f} /V (n = {1 / (plateau * thermal_voltage):.2f})"]
+        moderate = table.at_gm_id(15, length=short, **where)
+        noise = table.noise_at(length=short, vgs=moderate["vgs"], **where)
+        long_noise = table.noise_at(length=long, vgs=table.at_gm_id(15, length=long, **where)["vgs"], **where)
+        rows += [f"{moderate['vgs']:.3f} V", f"{noise['gamma']:.2f}", f"{noise['flicker_corner_hz'] / 1e3:.3g} kHz",
+                 f"{long_noise['flicker_corner_hz'] / 1e3:.3g} kHz", f"{noise['flicker_exponent']:.2f}"]
+        columns[device] = rows
+    names = [f"gm/ID in weak inversion (1e-6 to 1e-4 A/m), L = {short:g} um", f"VGS at gm/ID = 15 /V, L = {short:g} um",
+             f"gamma at gm/ID = 15 /V, L = {short:g} um", f"Flicker corner at gm/ID = 15 /V, L = {short:g} um",
+             f"Flicker corner at gm/ID = 15 /V, L = {long:g} um", "Flicker exponent"]
+    lines = [f"| Figure ({corner}, {TEMP} C, W = {WIDTH} um, VDS = {VDS} V, VSB = {VSB} V) | nfet | pfet |",
+             "|---|---|---|"]
+    lines += [f"| {name} | {columns['nfet'][index]} | {columns['pfet'][index]} |" for index, name in enumerate(names)]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meadow.plots")
     parser.add_argument("--tables", default="build/tables")
@@ -80,6 +108,7 @@ def main(argv=None):
     try:
         for path in draw(arguments.tables, arguments.output):
             print(f"wrote {path}")
+        print(summary(arguments.tables))
     except (TableError, KitError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 2

@@ -30,7 +30,7 @@ def test_strong_tail(ratio, start):
 
 
 def test_benchmark_agrees_point_by_point(tmp_path):
-    result = benchmark.run(tmp_path, lengths=(1.0,), gates=(1.0,))
+    result = benchmark.run(tmp_path, lengths=(1.0,), gates=(1.0,), repeats=1)
     assert result["points"] == 1
     assert result["largest_gm_difference"] < 1e-6
     assert result["ratio"] == pytest.approx(result["per_point_s"] / result["one_load_s"])
@@ -43,3 +43,12 @@ def test_accuracy_between_grid_points(test_tables, tmp_path):
     for row in rows:
         assert row["simulated_gm_id"] == pytest.approx(12.0, rel=0.05)
         assert abs(row["id"]) < 0.1 and abs(row["gm"]) < 0.1 and abs(row["cgg"]) < 0.05
+
+
+def test_summary_quotes_the_tables(test_tables):
+    text = plots.summary(test_tables[0], short=1, long=4)
+    rows = [line for line in text.splitlines() if line.startswith("| ") and "Figure" not in line]
+    assert len(rows) == 6
+    plateau = float(rows[0].split("|")[2].split()[0])
+    nfet = lookup.load("nfet", "tt", folder=test_tables[0])
+    assert plateau == pytest.approx(nfet.point(width=5, length=1, vgs=0.3, vds=1.5, vsb=0, temp=27)["gm_id"], rel=0.03)

@@ -400,3 +400,9 @@ def test_noise_without_a_figure_is_refused(test_tables, tmp_path):
     broken = lookup.load("nfet", "tt", folder=tmp_path)
     with pytest.raises(tables.TableError, match="no valid noise figure"):
         broken.noise_at(width=5, length=1, vgs=1.0, vds=1.5, vsb=0, temp=27)
+
+
+def test_table_under_another_name_fails(test_tables, tmp_path):
+    (tmp_path / "nfet_tt.npz").write_bytes((test_tables[0] / "pfet_tt.npz").read_bytes())
+    with pytest.raises(tables.TableError, match="holds pfet at tt, not nfet at tt"):
+        lookup.load("nfet", "tt", folder=tmp_path)

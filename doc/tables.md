@@ -79,18 +79,18 @@ The plots are drawn by `make plots` from the sizing-grid tables, at W = 5 µm, V
 | ![nfet gm/gds against gm/ID](tables/nfet_gain_vs_gm_id.png) | ![pfet gm/gds against gm/ID](tables/pfet_gain_vs_gm_id.png) |
 | ![nfet fT against gm/ID](tables/nfet_ft_vs_gm_id.png) | ![pfet fT against gm/ID](tables/pfet_ft_vs_gm_id.png) |
 
-Figures read from the sizing-grid tables at tt, 27 °C, W = 5 µm, VDS = 1.5 V, VSB = 0 V:
+`make plots` also prints the figures below from the same tables (run on 2026-12-23 on the sizing grid).
 
-| Figure | nfet | pfet |
+| Figure (tt, 27 °C, W = 5 µm, VDS = 1.5 V, VSB = 0 V) | nfet | pfet |
 |---|---|---|
-| gm/ID in weak inversion, L = 1 µm | 17.2 /V (n = 2.24) | 22.0 /V (n = 1.75) |
+| gm/ID in weak inversion (ID/W of 1e-6 to 1e-4 A/m), L = 1 µm | 17.2 /V (n = 2.24) | 21.9 /V (n = 1.76) |
 | VGS at gm/ID = 15 /V, L = 1 µm | 0.865 V | 1.072 V |
-| γ at gm/ID = 15 /V, L = 1 µm | 1.33 | 0.58 |
-| Flicker corner at gm/ID = 15 /V, L = 1 µm | 1.35 MHz | 89 kHz |
-| Flicker corner at gm/ID = 15 /V, L = 8 µm | 5.4 kHz | 0.38 kHz |
+| γ at gm/ID = 15 /V, L = 1 µm | 1.23 | 0.55 |
+| Flicker corner at gm/ID = 15 /V, L = 1 µm | 856 kHz | 61 kHz |
+| Flicker corner at gm/ID = 15 /V, L = 8 µm | 3.38 kHz | 0.307 kHz |
 | Flicker exponent | 0.89 | 0.88 |
 
-Note that γ here is S_id/(4kT gm) with the model's own channel noise (tnoimod = 1). The nfet's 1.33 in moderate inversion is well above the 0.72 that the architecture took for the thick-oxide devices, so the equation layer must read γ from the tables and not assume it.
+Note that γ here is S_id/(4kT gm) with the model's own channel noise (tnoimod = 1). The nfet's 1.23 in moderate inversion is well above the 0.72 that the architecture took for the thick-oxide devices, so the equation layer must read γ from the tables and not assume it.
 
 ## Checks
 
@@ -108,7 +108,7 @@ Each kind of figure in the tables is compared at one point with a second simulat
 
 ## Benchmark
 
-`python3 -m meadow.benchmark` builds the same 20 points (nfet at tt, W = 5 µm, four lengths and five VGS values, VDS = 1.5 V, 27 °C) once as one table and once as twenty tables of one point each, one after the other on one core. On 2026-12-23 on this project's 8-core machine, with the test suite running beside it for part of the time, the one table took 8.0 s and the twenty took 217.5 s, a ratio of 27, with equal gm at every point. Each build loads the models twice (screen and sweep), so the ratio is that of the model loads.
+`python3 -m meadow.benchmark` builds the same 20 points (nfet at tt, W = 5 µm, four lengths and five VGS values, VDS = 1.5 V, 27 °C) once as one table and once as twenty tables of one point each, one after the other on one core. The one-table build is repeated three times and its median taken. On 2026-12-23, held to one core of this project's 8-core machine with the rest nearly idle, the one table took 11.2 s and the twenty took 218.7 s, a ratio of 19.6, with equal gm at every point. Each build loads the models twice (screen and sweep), so the ratio is about that of the model loads, and it grows with the grid. Earlier runs of the same command beside other work gave ratios of 15 and 27, because the model load alone varies from about 4 s to 8 s.
 
 ## Times
 
@@ -118,4 +118,4 @@ All on 2026-12-23 on this project's 8-core machine.
 |---|---|
 | `python3 -m meadow tables` (sizing grid, ten tables, 8 at a time) | 1 min 12 s |
 | `.ci/run` on a clean clone held to two cores; its sizing-grid tables | 5 min 39 s; about 3 min 20 s |
-| `python3 -m meadow tables --grid full` (ten tables, 6 at a time on six cores) | FULLTIME |
+| `python3 -m meadow tables --grid full --jobs 6`, held to six cores (ten tables, 4.4 GB) | 14 min 22 s |
