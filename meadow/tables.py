@@ -397,7 +397,7 @@ def _position(grid, geometry):
 
 
 def build(kit, device, corner, grid, folder, output, init=None, progress=None):
-    """Screens, sweeps and writes the table of one device at one process corner, from one model load."""
+    """Screens, sweeps and writes the table of one device at one process corner; the sweep is one model load."""
     kit.model(device)
     kit.check_corner(corner)
     init = kit.init if init is None else tuple(init)
