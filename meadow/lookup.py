@@ -15,7 +15,7 @@ AXES = ("fingers", "widths", "lengths", "temps", "vsb", "vds", "vgs", "noise_vsb
         "frequencies")
 
 
-def load(device, corner, folder="build/tables", kit=None):
+def load(device, corner, folder="build/tables", kit=None, grid=None):
     kit = pdk.kit(kit)
     kit.model(device)
     kit.check_corner(corner)
@@ -28,6 +28,8 @@ def load(device, corner, folder="build/tables", kit=None):
         raise TableError(f"{path} was made for kit {table.meta.get('kit')!r}, not {kit.name}")
     if (table.device, table.corner) != (device, corner):
         raise TableError(f"{path} holds {table.device} at {table.corner}, not {device} at {corner}")
+    if grid is not None and table.meta.get("grid") != grid:
+        raise TableError(f"{path} was built on the {table.meta.get('grid')} grid, not the {grid} grid")
     return table
 
 
@@ -124,6 +126,7 @@ class Table:
         f, w, t, neighbours = self._place(fingers, width, length, temp, vds, vsb)
         vgs_axis = self.axes["vgs"]
         samples = {name: [] for name in (*QUANTITIES, "vgs")}
+        branches = {}
         for (l, wl), (b, wb), (d, wd) in neighbours:
             weight = wl * wb * wd
             if weight == 0:
@@ -131,10 +134,18 @@ class Table:
             where = f"W = {width:g} um, L = {self.axes['lengths'][l]:g} um, VDS = {self.axes['vds'][d]:g} V, " \
                     f"VSB = {self.axes['vsb'][b]:g} V, {temp:g} C"
             at = (f, w, l, t, b, d)
-            index, fraction = strong_branch(self.values["gm"][at], self.values["id"][at], gm_id, where)
+            gm, current = self.values["gm"][at], self.values["id"][at]
+            index, fraction = strong_branch(gm, current, gm_id, where)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                tail = strong_tail(np.where(current > 0, gm / current, np.nan))
+            branches[where] = index >= tail
             for name, value in self._along_vgs(at, index, fraction).items():
                 samples[name].append((weight, value))
             samples["vgs"].append((weight, vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])))
+        if len(set(branches.values())) > 1:
+            below = ", ".join(where for where, strong in branches.items() if not strong)
+            raise TableError(f"{self}: gm/ID = {gm_id:g} /V is reached above the moderate-inversion bump at some "
+                             f"neighbouring grid points and only below it at {below}, so they cannot be blended")
         result = combine(samples)
         result = self._derived(result, width * fingers, vds=vds, vsb=vsb, temp=temp)
         result["gm_id"] = gm_id
@@ -193,9 +204,12 @@ class Table:
             raise TableError(f"{self}: the table holds no value at VDS = {vds:g} V, VSB = {vsb:g} V, {temp:g} C")
         result = {name: float(value) for name, value in result.items()}
         current, gm = result["id"], result["gm"]
-        result["gm_id"] = gm / current if current > 0 else math.nan
+        # gm/ID and gm/gds are left out where they have no meaning (no current at VDS = 0, say)
+        if current > 0:
+            result["gm_id"] = gm / current
+        if result["gds"] > 0:
+            result["gm_gds"] = gm / result["gds"]
         result["id_w"] = current / (total_width_um * 1e-6)
-        result["gm_gds"] = gm / result["gds"] if result["gds"] > 0 else math.nan
         result["ft"] = gm / (2 * math.pi * result["cgg"])
         return result
 
@@ -262,6 +276,9 @@ def extreme(values, lowest=True):
 
 def worst(tables, figure, *, lowest=True, gm_id=None, **where):
     """Corner and temperature of the least (or greatest) figure over every table and tabulated temperature."""
+    grids = {getattr(table, "meta", {}).get("grid") for table in tables}
+    if len(grids) > 1:
+        raise TableError(f"the tables come from different grids ({', '.join(sorted(map(str, grids)))})")
     values = {}
     for table in tables:
         for temp in table.axes["temps"]:

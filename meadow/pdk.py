@@ -15,7 +15,7 @@ class Kit:
     devices: dict
     # the kit's ngspice start-up lines, which the sign-off simulations use too
     init: tuple
-    # skips the model's parameter check, so the screening runs without it
+    # skips the model's parameter check; the sweep adds it, the screening keeps the check
     fast_load: tuple
 
     def root(self):

@@ -447,7 +447,8 @@ def build(kit, device, corner, grid, folder, output, init=None, progress=None):
         if missing:
             raise TableError(f"{folder / 'sweep.sp'}: {missing} points of {quantity} are not finite; see {log}")
     # the kit's nfet gives a negative channel noise when fully on in triode, which ngspice reads as nan
-    unreadable = int(np.count_nonzero(~np.isfinite(noise["gamma"][valid])))
+    empty = ~np.isfinite(noise["gamma"]) | ~np.isfinite(noise["thermal"]) | ~np.all(np.isfinite(noise["flicker"]), axis=-1)
+    unreadable = int(np.count_nonzero(empty[valid]))
     meta = {
         "format": FORMAT, "kit": kit.name, "library": str(kit.library_path()), "device": device,
         "model": kit.model(device), "corner": corner, "grid": grid.name, "axes": grid.describe(),
@@ -484,12 +485,12 @@ def direct(kit, device, corner, folder, *, width, length, vgs, vds, vsb, temp=27
     errors = _errors(output)
     if code != 0 or errors:
         raise TableError(f"ngspice failed on {folder / 'direct.sp'} ({errors[0] if errors else f'exit {code}'}); see {log}")
-    if "noise_plot = Noise Spectral Density Curves" not in output:
-        raise TableError(f"{log}: the noise figures are not from a noise spectrum")
+    if output.count("noise_plot = Noise Spectral Density Curves") != 2:
+        raise TableError(f"{log}: the noise figures are not from two noise spectra")
     found = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", output, re.M)}
     expected = ("gm_op", "vth_op", "vdsat_op", "id_terminal", "id_gate_up", "id_gate_down", "id_drain_up",
-                "id_drain_down", "id_body_up", "id_body_down", "cgg_ac", "current_gain", "cgd_ac", "noise_low",
-                "noise_high")
+                "id_drain_down", "id_body_up", "id_body_down", "cgg_ac", "current_gain", "cgd_ac", "cgb_ac",
+                "noise_low", "noise_high", "noise_top")
     missing = [name for name in expected if name not in found]
     if missing:
         raise TableError(f"{log}: no figure {', '.join(missing)}")
@@ -497,6 +498,8 @@ def direct(kit, device, corner, folder, *, width, length, vgs, vds, vsb, temp=27
     currents = {name: sign * value for name, value in found.items() if name.startswith("id_")}
     return {
         **{name: found[name] for name in ("gm_op", "vth_op", "vdsat_op", "cgg_ac", "cgd_ac")},
+        # the source is the AC ground, so the rest of Cgg is Cgs
+        "cgs_ac": found["cgg_ac"] - found["cgd_ac"] - found["cgb_ac"],
         "id": currents["id_terminal"],
         "gm_difference": (currents["id_gate_up"] - currents["id_gate_down"]) / (2 * step),
         "gds_difference": (currents["id_drain_up"] - currents["id_drain_down"]) / (2 * step),
@@ -504,6 +507,7 @@ def direct(kit, device, corner, folder, *, width, length, vgs, vds, vsb, temp=27
         "ft_gain": found["current_gain"] * 1e7,
         "noise_1k": found["noise_low"] ** 2,
         "noise_100k": found["noise_high"] ** 2,
+        "noise_100m": found["noise_top"] ** 2,
     }
 
 

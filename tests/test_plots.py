@@ -5,7 +5,7 @@ from meadow import benchmark, lookup, plots, tables
 
 
 def test_plots_are_drawn_from_the_tables(test_tables, tmp_path):
-    written = plots.draw(test_tables[0], tmp_path, lengths=(0.5, 1, 4), corners=("tt",))
+    written = plots.draw(test_tables[0], tmp_path, lengths=(0.5, 1, 2, 4), corners=("tt",))
     assert sorted(path.name for path in written) == sorted(f"{device}_{name}.png" for device in ("nfet", "pfet")
                                                            for name in plots.PLOTS)
     for path in written:
@@ -30,19 +30,20 @@ def test_strong_tail(ratio, start):
 
 
 def test_benchmark_agrees_point_by_point(tmp_path):
-    result = benchmark.run(tmp_path, lengths=(1.0,), gates=(1.0,), repeats=1)
-    assert result["points"] == 1
+    result = benchmark.run(tmp_path, lengths=(1.0,), gates=(0.9, 1.0), repeats=1)
+    assert result["points"] == 2
     assert result["largest_gm_difference"] < 1e-6
-    assert result["ratio"] == pytest.approx(result["per_point_s"] / result["one_load_s"])
+    assert result["one_load_s"] > 0 and result["per_point_s"] > result["one_load_s"]
 
 
 def test_accuracy_between_grid_points(test_tables, tmp_path):
-    # VDS and VSB between grid points of the test grid, L on one
-    rows = benchmark.accuracy(tmp_path, test_tables[0], points=((12.0, 1.0, 1.0, 0.25),))
+    # L and VDS between grid points of the test grid
+    rows = benchmark.accuracy(tmp_path, test_tables[0], points=((12.0, 1.5, 1.1, 0.0),))
     assert [row["device"] for row in rows] == ["nfet", "pfet"]
     for row in rows:
-        assert row["simulated_gm_id"] == pytest.approx(12.0, rel=0.05)
-        assert abs(row["id"]) < 0.1 and abs(row["gm"]) < 0.1 and abs(row["cgg"]) < 0.05
+        assert row["simulated_gm_id"] == pytest.approx(12.0, rel=0.04)
+        assert abs(row["id"]) < 0.05 and abs(row["gm"]) < 0.08 and abs(row["cgg"]) < 0.02
+        assert abs(row["gds"]) < 0.25
 
 
 def test_summary_quotes_the_tables(test_tables):

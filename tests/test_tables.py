@@ -11,7 +11,8 @@ from conftest import ROOT
 from meadow import lookup, pdk, tables
 
 GRID = "tests/cases/tables_grid.toml"
-THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+THERMAL_VOLTAGE = BOLTZMANN * 300.15 / 1.602176634e-19
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +36,7 @@ def test_refused_geometry_is_recorded_and_left_out(plain_tables):
     found, meta, messages = plain_tables
     refused = {(entry["fingers"], entry["width_um"], entry["length_um"]): entry["reason"] for entry in meta["refused"]}
     assert refused[(4, 5.0, 0.5)] == "Pclm = -0.576224 is not positive."
+    assert refused[(4, 1.0, 4.0)].startswith("Vsat at current temperature")
     assert any("refused w=5 l=0.5 nf=4" in message for message in messages)
     assert not found.valid[1, 1, 0]
     with pytest.raises(tables.TableError, match="refused W = 5 um, L = 0.5 um, nf = 4 .*Pclm"):
@@ -110,13 +112,22 @@ def test_table_against_a_direct_simulation(test_tables, tmp_path, device, vgs):
     # capacitances and transit frequency from small-signal AC
     assert value["cgg"] == pytest.approx(sim["cgg_ac"], rel=0.02)
     assert value["cgd"] == pytest.approx(sim["cgd_ac"], rel=0.02)
+    assert value["cgs"] == pytest.approx(sim["cgs_ac"], rel=0.02)
     assert value["ft"] == pytest.approx(sim["ft_gain"], rel=0.05)
-    # total drain noise at 1 kHz and 100 kHz from the thermal and flicker parts
-    noise = found.noise_at(**where)
-    high = noise["flicker_1k"] * 100 ** -noise["flicker_exponent"]
-    assert noise["thermal"] + noise["flicker_1k"] == pytest.approx(sim["noise_1k"], rel=0.03)
-    assert noise["thermal"] + high == pytest.approx(sim["noise_100k"], rel=0.03)
-    assert 0.3 < noise["gamma"] < 3
+    check_noise(found.noise_at(**where), sim, where["temp"])
+
+
+def check_noise(noise, sim, temp):
+    # total drain noise at 1 kHz, 100 kHz and 100 MHz, where the channel noise is nearly all of it
+    def total(frequency):
+        return noise["thermal"] + noise["flicker_1k"] * (frequency / 1e3) ** -noise["flicker_exponent"]
+
+    assert total(1e3) == pytest.approx(sim["noise_1k"], rel=0.03)
+    assert total(1e5) == pytest.approx(sim["noise_100k"], rel=0.03)
+    assert total(1e8) == pytest.approx(sim["noise_100m"], rel=0.03)
+    assert noise["thermal"] == pytest.approx(sim["noise_100m"], rel=0.03)
+    assert noise["gamma"] == pytest.approx(noise["thermal"] / (4 * BOLTZMANN * (temp + 273.15) * sim["gm_op"]),
+                                           rel=0.01)
 
 
 @pytest.mark.parametrize("device, temp", [("nfet", 85), ("pfet", -40)])
@@ -128,6 +139,20 @@ def test_table_temperature_against_a_direct_simulation(test_tables, tmp_path, de
     assert value["gm"] == pytest.approx(sim["gm_op"], rel=0.01)
     assert value["id"] == pytest.approx(sim["id"], rel=0.01)
     assert value["vth"] == pytest.approx(sim["vth_op"], rel=0.01)
+    # VDS = 0.5 V is the other noise drain voltage of the test grid
+    check_noise(table(test_tables, device).noise_at(**where), sim, temp)
+
+
+@pytest.mark.parametrize("device, vgs", [("nfet", 1.03), ("pfet", 1.23)])
+def test_lookup_between_grid_points(test_tables, tmp_path, device, vgs):
+    # VGS, L and VDS off the coarse test grid, at unequal fractions of their steps
+    where = dict(width=5, length=1.5, vgs=vgs, vds=1.1, vsb=0, temp=27)
+    value = table(test_tables, device).point(**where)
+    sim = tables.direct(pdk.kit(), device, "tt", tmp_path, **where)
+    assert value["id"] == pytest.approx(sim["id"], rel=0.05)
+    assert value["gm"] == pytest.approx(sim["gm_op"], rel=0.08)
+    assert value["gds"] == pytest.approx(sim["gds_difference"], rel=0.25)
+    assert value["cgg"] == pytest.approx(sim["cgg_ac"], rel=0.02)
 
 
 def test_weak_inversion_gm_id_against_the_slope(test_tables):
@@ -141,12 +166,23 @@ def test_weak_inversion_gm_id_against_the_slope(test_tables):
     assert middle["gm_id"] == pytest.approx(1 / (slope_factor * THERMAL_VOLTAGE), rel=0.05)
 
 
-def test_inverse_lookup_returns_the_bias(test_tables):
+@pytest.mark.parametrize("vgs", [1.0, 1.04])
+def test_inverse_lookup_returns_the_bias(test_tables, vgs):
     nfet = table(test_tables, "nfet")
-    forward = nfet.point(width=5, length=1, vgs=1.0, vds=1.5, vsb=0, temp=27)
+    forward = nfet.point(width=5, length=1, vgs=vgs, vds=1.5, vsb=0, temp=27)
     back = nfet.at_gm_id(forward["gm_id"], width=5, length=1, vds=1.5, vsb=0, temp=27)
-    assert back["vgs"] == pytest.approx(1.0, abs=1e-6)
+    assert back["vgs"] == pytest.approx(vgs, abs=1e-6)
     assert back["id"] == pytest.approx(forward["id"], rel=1e-6)
+    assert back["gm"] == pytest.approx(forward["gm"], rel=1e-6)
+
+
+def test_no_current_leaves_gm_id_out(test_tables):
+    nfet = table(test_tables, "nfet")
+    value = nfet.point(width=5, length=1, vgs=1.5, vds=0, vsb=0, temp=27)
+    assert value["id"] == pytest.approx(0, abs=1e-12) and value["gds"] > 0
+    assert "gm_id" not in value
+    with pytest.raises(tables.TableError, match="no figure 'gm_id'"):
+        lookup.worst([nfet], "gm_id", width=5, length=1, vgs=1.5, vds=0, vsb=0)
 
 
 def test_temperature_moves_the_threshold(test_tables):
@@ -178,16 +214,23 @@ def test_lookup_just_past_an_edge_fails(test_tables, change, message):
         nfet.point(**{**EDGE, **change})
 
 
-@pytest.mark.parametrize("change", [{"length": 0.5}, {"length": 4}, {"vds": 3.3}, {"vsb": 0.5}, {"vgs": 3.3}])
-def test_lookup_on_an_edge_holds(test_tables, change):
-    assert table(test_tables, "nfet").point(**{**EDGE, **change})["id"] > 0
+@pytest.mark.parametrize("change, where", [
+    ({"length": 0.5}, (0, 1, 0, 1, 0, 3, 10)),
+    ({"length": 4}, (0, 1, 3, 1, 0, 3, 10)),
+    ({"vds": 3.3}, (0, 1, 1, 1, 0, 4, 10)),
+    ({"vsb": 0.5}, (0, 1, 1, 1, 1, 3, 10)),
+    ({"vgs": 3.3}, (0, 1, 1, 1, 0, 3, 33)),
+])
+def test_lookup_on_an_edge_holds(test_tables, change, where):
+    nfet = table(test_tables, "nfet")
+    assert nfet.point(**{**EDGE, **change})["id"] == pytest.approx(float(nfet.values["id"][where]), rel=1e-6)
 
 
 def test_gm_id_past_either_end_fails(test_tables):
     nfet = table(test_tables, "nfet")
     where = dict(width=5, length=1, vds=1.5, vsb=0, temp=27)
-    gm = nfet.values["gm"][0, 1, 1, 1, 0, 2]
-    current = nfet.values["id"][0, 1, 1, 1, 0, 2]
+    gm = nfet.values["gm"][0, 1, 1, 1, 0, 3]
+    current = nfet.values["id"][0, 1, 1, 1, 0, 3]
     ratio = gm / current
     peak, least = np.nanmax(ratio), ratio[-1]
     assert nfet.at_gm_id(peak * 0.999, **where)["vgs"] < 0.8
@@ -200,8 +243,8 @@ def test_gm_id_past_either_end_fails(test_tables):
 
 def test_noise_outside_its_subgrid_fails(test_tables):
     nfet = table(test_tables, "nfet")
-    with pytest.raises(tables.TableError, match="VDS of the noise subgrid = 0.5 V is outside"):
-        nfet.noise_at(**{**EDGE, "vds": 0.5})
+    with pytest.raises(tables.TableError, match="VDS of the noise subgrid = 3.3 V is outside"):
+        nfet.noise_at(**{**EDGE, "vds": 3.3})
 
 
 # TABLE FILES
@@ -263,8 +306,8 @@ def test_command_line_refuses_bad_arguments(root, tmp_path, arguments, message):
 
 def test_command_line_shows_progress_and_writes_the_manifest(test_tables):
     folder, output = test_tables
-    assert "2 tables of 12 geometries on the test grid, 2 at a time" in output
-    assert re.search(r"nfet tt: 12 geometries in \d+ s, 0 refused \(\d/2\)", output)
+    assert "2 tables of 16 geometries on the test grid, 2 at a time" in output
+    assert re.search(r"nfet tt: 16 geometries in \d+ s, 0 refused \(\d/2\)", output)
     manifest = json.loads((folder / "manifest.json").read_text())
     entry = manifest["tables"]["pfet_tt"]
     assert entry["file"] == "pfet_tt.npz"
@@ -272,17 +315,17 @@ def test_command_line_shows_progress_and_writes_the_manifest(test_tables):
     assert entry["temperatures_c"] == [-40, 27, 85]
     assert entry["ngspice"] == tables.ngspice_version()
     assert entry["refused"] == []
-    assert entry["axes"]["lengths_um"] == [0.5, 1, 4]
+    assert entry["axes"]["lengths_um"] == [0.5, 1, 2, 4]
 
 
 # GRID FILE
 @pytest.mark.parametrize("old, new, message", [
-    ("lengths = [0.5, 1, 4]", "lengths = [1, 0.5, 4]", "rise strictly"),
-    ("lengths = [0.5, 1, 4]", "lengths = [0.4, 1, 4]", "outside"),
+    ("lengths = [0.5, 1, 2, 4]", "lengths = [1, 0.5, 2, 4]", "rise strictly"),
+    ("lengths = [0.5, 1, 2, 4]", "lengths = [0.4, 1, 2, 4]", "outside"),
     ("widths = [1, 5]", "widths = [1, \"five\"]", "not a number"),
     ("step = 0.1}", "step = 0.07}", "whole number of"),
     ("vgs = [0.6, 1.0, 1.2, 1.5]", "vgs = [0.65, 1.0]", "not points of the sweep"),
-    ("vds = [1.5]", "vds = [1.0]", "not points of the sweep"),
+    ("vds = [0.5, 1.5]", "vds = [0.75]", "not points of the sweep"),
     ("[grid.test.noise]", "[grid.test.other]", "unknown keys"),
     ("fingers = [1, 4]", "fingers = [1.5]", "whole number"),
 ])
@@ -351,6 +394,18 @@ def test_worst_corner_and_temperature(first, second, expected):
     assert value == min([*first.values(), *second.values()])
 
 
+def test_worst_refuses_tables_of_two_grids():
+    first, second = Fake("tt", {-40.0: 1.0, 85.0: 2.0}), Fake("ss", {-40.0: 1.0, 85.0: 2.0})
+    first.meta, second.meta = {"grid": "sizing"}, {"grid": "full"}
+    with pytest.raises(tables.TableError, match="different grids"):
+        lookup.worst([first, second], "gm_id")
+
+
+def test_table_of_another_grid_fails(test_tables):
+    with pytest.raises(tables.TableError, match="built on the test grid, not the sizing grid"):
+        lookup.load("nfet", "tt", folder=test_tables[0], grid="sizing")
+
+
 def test_worst_names_an_unknown_figure():
     with pytest.raises(tables.TableError, match="no figure 'gain'"):
         lookup.worst([Fake("tt", {-40.0: 1.0, 85.0: 2.0})], "gain")
@@ -384,9 +439,9 @@ def test_highest_crossing_is_taken():
 
 def test_direct_simulation_without_its_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "run_ngspice", lambda folder, deck, text, init: (0, "gm_op = 1e-5\n", folder / "x.log"))
-    with pytest.raises(tables.TableError, match="not from a noise spectrum"):
+    with pytest.raises(tables.TableError, match="not from two noise spectra"):
         tables.direct(pdk.kit(), "nfet", "tt", tmp_path, width=5, length=1, vgs=1, vds=1.5, vsb=0)
-    output = "noise_plot = Noise Spectral Density Curves\ngm_op = 1e-5\n"
+    output = "noise_plot = Noise Spectral Density Curves\n" * 2 + "gm_op = 1e-5\n"
     monkeypatch.setattr(tables, "run_ngspice", lambda folder, deck, text, init: (0, output, folder / "x.log"))
     with pytest.raises(tables.TableError, match="no figure vth_op"):
         tables.direct(pdk.kit(), "nfet", "tt", tmp_path, width=5, length=1, vgs=1, vds=1.5, vsb=0)
@@ -395,7 +450,7 @@ def test_direct_simulation_without_its_figures_fails(tmp_path, monkeypatch):
 def test_noise_without_a_figure_is_refused(test_tables, tmp_path):
     with np.load(test_tables[0] / "nfet_tt.npz") as data:
         arrays = {name: data[name] for name in data.files}
-    arrays["noise_thermal"][0, 1, 1, 1, 0, 0, 1] = np.nan
+    arrays["noise_thermal"][0, 1, 1, 1, 0, 1, 1] = np.nan
     np.savez(tmp_path / "nfet_tt.npz", **arrays)
     broken = lookup.load("nfet", "tt", folder=tmp_path)
     with pytest.raises(tables.TableError, match="no valid noise figure"):
@@ -406,3 +461,30 @@ def test_table_under_another_name_fails(test_tables, tmp_path):
     (tmp_path / "nfet_tt.npz").write_bytes((test_tables[0] / "pfet_tt.npz").read_bytes())
     with pytest.raises(tables.TableError, match="holds pfet at tt, not nfet at tt"):
         lookup.load("nfet", "tt", folder=tmp_path)
+
+
+def mixed_table(test_tables, tmp_path):
+    """The test table with gm/ID at L = 1 um and L = 2 um replaced by curves with the long devices' second
+    plateau, and a moderate-inversion bump to 18.2 /V at L = 1 um but only 17.5 /V at L = 2 um."""
+    with np.load(test_tables[0] / "nfet_tt.npz") as data:
+        arrays = {name: data[name] for name in data.files}
+    count = len(arrays["vgs"])
+    humped = np.interp(np.arange(count), [0, 4, 7, 9, 12, count - 1], [33, 30, 17.4, 18.2, 15, 2])
+    lower = np.interp(np.arange(count), [0, 4, 7, 9, 12, count - 1], [33, 30, 17.0, 17.5, 15, 2])
+    for l, ratio in ((1, humped), (2, lower)):
+        current = 1e-9 * np.exp(np.cumsum(ratio) * 0.1)
+        arrays["id"][0, 1, l, 1, 0, 3] = current
+        arrays["gm"][0, 1, l, 1, 0, 3] = ratio * current
+    np.savez(tmp_path / "nfet_tt.npz", **arrays)
+    return lookup.load("nfet", "tt", folder=tmp_path)
+
+
+def test_neighbours_on_two_branches_are_not_blended(test_tables, tmp_path):
+    mixed = mixed_table(test_tables, tmp_path)
+    where = dict(width=5, vds=1.5, vsb=0, temp=27)
+    assert mixed.at_gm_id(17.8, length=1, **where)["vgs"] > 0.9
+    assert mixed.at_gm_id(17.8, length=2, **where)["vgs"] < 0.75
+    with pytest.raises(tables.TableError, match="cannot be blended"):
+        mixed.at_gm_id(17.8, length=1.4, **where)
+    # below both peaks the neighbours agree
+    assert 0.9 < mixed.at_gm_id(16.0, length=1.4, **where)["vgs"] < 1.3

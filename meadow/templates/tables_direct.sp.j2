@@ -48,6 +48,11 @@ ac lin 1 1e5 1e5
 let cgd_ac = imag(vg#branch) / (2 * pi * 1e5)
 echo "cgd_ac = $&cgd_ac"
 alter vd ac=0
+alter vb ac=1
+ac lin 1 1e5 1e5
+let cgb_ac = imag(vg#branch) / (2 * pi * 1e5)
+echo "cgb_ac = $&cgb_ac"
+alter vb ac=0
 alter vg ac=1
 noise v(nout) vg dec 2 1e3 1e5
 setplot previous
@@ -56,5 +61,10 @@ let noise_high = onoise_spectrum[4]
 echo "noise_plot = $curplotname"
 echo "noise_low = $&noise_low"
 echo "noise_high = $&noise_high"
+noise v(nout) vg dec 1 1e8 1e9
+setplot previous
+let noise_top = onoise_spectrum[0]
+echo "noise_plot = $curplotname"
+echo "noise_top = $&noise_top"
 .endc
 .end

@@ -11,7 +11,7 @@ Each deck places every geometry of the grid as its own instance between ideal so
 - From these the lookup gives gm/ID, ID/W (A/m, which equals µA/µm), gm/gds and fT = gm/(2π Cgg).
 - Noise comes from .noise on a coarser subgrid of the same bias points, in the same deck. All drains share the output, and ngspice's noise summary keeps each instance's channel noise (`id`) and flicker noise (`1overf`) apart, at 1, 10 and 100 kHz. The tables store the channel noise S_id, the flicker noise at each frequency and γ = S_id/(4kT gm). The lookup adds the flicker exponent, the flicker noise referred to the gate at 1 kHz and the flicker corner.
 
-Where the kit's nfet is fully on in triode (for example VGS = 2.5 V at VDS = 0.3 V) its model gives a negative channel noise, which ngspice reads as not a number. The table keeps those points empty, the manifest counts them, and the lookup refuses them. Every other figure must be finite at every point of an accepted geometry, or the build stops.
+Where the kit's nfet is fully on in triode (for example VGS = 2.5 V at VDS = 0.3 V) its model gives a negative channel noise, which ngspice reads as not a number. The table keeps those points empty, the manifest counts them, and the lookup refuses them. Every figure of the sweep must be finite at every point of an accepted geometry, or the build stops.
 
 The decks use the kit's start-up line `set ngbehavior=hsa`, as the kit's spinit and every sign-off simulation do, and one thread. The sweep also sets `ng_nomodcheck`. Each table runs in its own folder under build/tables/runs, which keeps the decks and logs.
 
@@ -19,7 +19,7 @@ The decks use the kit's start-up line `set ngbehavior=hsa`, as the kit's spinit 
 
 Every geometry is screened before the sweep, at every temperature, in a deck that holds them all with the model's parameter check on. A refused geometry names its instance in the log. The screen records it with the model's reason, drops it and runs again, until a deck passes. The sweep then leaves the refused geometries out, and the lookup stops with the reason when asked for one. Any other ngspice error, and any log line with error, fatal, aborted or failed, stops the build with the deck and log named.
 
-The geometry of review finding R11 (nfet, W = 20 µm, L = 0.5 µm, nf = 4) is refused with "Pclm = -0.576224 is not positive" only when ngspice bins the model on the total width, which it does without `set ngbehavior=hsa`. With the kit's line it is binned on the 5 µm finger and accepted. The test grid (tests/cases/tables_grid.toml) holds that geometry and is built both ways. Without the line the screen refuses it and, in the same run, nfet at 1 µm × 4 µm with four fingers (Vsat not positive at the current temperature), and the rest is swept. With the line nothing is refused, and four 5 µm fingers carry four times the current of one.
+The geometry of row R11 of the design review (nfet, W = 20 µm, L = 0.5 µm, nf = 4) is refused with "Pclm = -0.576224 is not positive" only when ngspice bins the model on the total width, which it does without `set ngbehavior=hsa`. With the kit's line it is binned on the 5 µm finger and accepted. The test grid (tests/cases/tables_grid.toml) holds that geometry and is built both ways. Without the line the screen refuses it and, in the same run, nfet at 1 µm × 4 µm with four fingers (Vsat not positive at the current temperature), and the rest is swept. With the line nothing is refused, and four 5 µm fingers carry four times the current of one.
 
 The kit's own binning still refuses real geometries. On the full grid at ss, nfet with 0.75 µm fingers is refused from L = 2 µm to 20 µm with "Pclm = -0.00835358 is not positive" (the full-grid run below). 0.75 µm is the edge of two width bins of the model. The sizing grid holds no refused geometry at any corner.
 
@@ -50,7 +50,7 @@ meadow.lookup.load(device, corner) opens one table and checks its kit, format an
 | `noise_at(width, length, vgs, vds, vsb, temp)` | γ, S_id, flicker at 1 kHz, flicker exponent, gate-referred flicker and corner |
 | `worst(tables, figure, lowest, ...)` | the corner and temperature of the least or greatest figure |
 
-Finger width, finger count and temperature must be tabulated values. Between grid points the lookup weighs VGS, VDS and VSB linearly and L by its logarithm. Positive figures (ID, the conductances, the capacitances and the noise densities) are blended in their logarithm, because they move nearly exponentially with bias. Along VGS, ln ID follows a cubic Hermite curve whose end slopes are the tabulated gm/ID, gm/ID itself is linear, and gm is their product. A lookup outside the grid, in a missing or unreadable table, at a refused geometry or where the table holds no finite value raises an error and never extrapolates.
+Finger width, finger count and temperature must be tabulated values. Between grid points the lookup weighs VGS, VDS and VSB linearly and L by its logarithm. Positive figures (ID, the conductances, the capacitances and the noise densities) are blended in their logarithm, because they move nearly exponentially with bias. Along VGS, ln ID follows a cubic Hermite curve whose end slopes are the tabulated gm/ID, gm/ID itself is linear, and gm is their product. A lookup outside the grid, in a missing or unreadable table, at a refused geometry or where the table holds no finite value raises an error and never extrapolates. Where ID or gds is not positive (at VDS = 0, for example), gm/ID or gm/gds is left out of the result. The flicker corner is the one exception to the rule on extrapolation. It is computed from the flicker noise at 1 kHz and the exponent fitted over 1 kHz to 100 kHz, so a corner outside that band holds only while the model's exponent stays constant.
 
 Plain linear blending was tried first and was 18% low in gm and 28% high in ID at a point off the grid in VGS, L and VSB, mostly from VSB. The present scheme gives the figures below between grid points of the sizing grid at tt, 27 °C and W = 5 µm (`python3 -m meadow.benchmark --accuracy`, 2026-12-23). Each row looks up the device by gm/ID and runs the direct-simulation deck at the VGS it returns.
 
@@ -67,7 +67,7 @@ Plain linear blending was tried first and was 18% low in gm and 28% high in ID a
 
 gds is the weakest figure between grid points, up to 6.6% here, because it bends sharply with VDS near saturation and with L near the model's length bins. The sizing grid has 0.7 µm and 1.25 µm among its lengths for that reason, which took the nfet gds error at L = 1.2 µm from 15.4% to 6.5%.
 
-gm/ID is not monotonic in VGS for the long devices. Below about a picoampere the kit's long-length bins give a second, steeper plateau (near 33 /V for nfet at L = 8 µm to 20 µm), under the moderate-inversion bump near 18 /V. `at_gm_id` therefore takes the crossing at the highest VGS, which is the one a sizing means.
+gm/ID is not monotonic in VGS for the long devices. Below about a picoampere the kit's long-length bins give a second, steeper plateau (near 33 /V for nfet at L = 8 µm to 20 µm), under the moderate-inversion bump near 18 /V. `at_gm_id` therefore takes the crossing at the highest VGS, which is the one a sizing means. Where that crossing lies above the bump at some of the neighbouring grid points and only below it at others (nfet at gm/ID = 18.37 /V between L = 3 µm and 4 µm, for example), the lookup raises an error rather than blend two branches.
 
 ## What the tables show
 
@@ -94,16 +94,18 @@ Note that γ here is S_id/(4kT gm) with the model's own channel noise (tnoimod =
 
 ## Checks
 
-Each kind of figure in the tables is compared at one point with a second simulation or a hand calculation (tests/test_tables.py). The points are W = 5 µm, L = 1 µm, VDS = 1.5 V, VSB = 0.5 V, 27 °C at tt, with VGS = 1.0 V for nfet and 1.2 V for pfet. The second simulation is a separate deck of one transistor (meadow/templates/tables_direct.sp.j2), which sets its temperature with `.temp` where the tables set it inside the one model load. gm, ID and vth are also compared at 85 °C for nfet and −40 °C for pfet (W = 1 µm, L = 4 µm, VGS = 1.2 V, VDS = 0.5 V).
+Each kind of figure in the tables is compared at one point with a second simulation or a hand calculation (tests/test_tables.py). The points are W = 5 µm, L = 1 µm, VDS = 1.5 V, VSB = 0.5 V, 27 °C at tt, with VGS = 1.0 V for nfet and 1.2 V for pfet. The second simulation is a separate deck of one transistor (meadow/templates/tables_direct.sp.j2), which sets its temperature with `.temp` where the tables set it inside the one model load. gm, ID, vth and the noise are also compared at 85 °C for nfet and −40 °C for pfet (W = 1 µm, L = 4 µm, VGS = 1.2 V, VDS = 0.5 V, the other drain voltage of the noise subgrid). Between grid points of the coarse test grid (VGS = 1.03 V or 1.23 V, L = 1.5 µm, VDS = 1.1 V) the lookup must hold ID within 5%, gm within 8%, gds within 25% and Cgg within 2% of the direct simulation, and a lookup by gm/ID must land within 4% of the asked gm/ID there.
 
 | Figure | Compared with | Within |
 |---|---|---|
 | gm, vth, vdsat | the same transistor's operating point | 1% |
 | id | the terminal current | 1% |
 | gm, gds, gmbs | central differences of the terminal current, 5 mV steps | 2%, 5%, 5% |
-| Cgg, Cgd | the gate current at 100 kHz, drive on gate and on drain | 2% |
+| Cgg, Cgd, Cgs | the gate current at 100 kHz with the drive on gate, drain and bulk, Cgs as Cgg − Cgd − Cgb | 2% |
 | fT | the current gain at 10 MHz times 10 MHz | 5% |
-| S_id with flicker | the total output noise at 1 kHz and 100 kHz | 3% |
+| S_id with flicker | the total output noise at 1 kHz, 100 kHz and 100 MHz | 3% |
+| S_id alone | the total output noise at 100 MHz, where flicker is about 1% of it | 3% |
+| γ | S_id over 4kT times the direct gm | 1% |
 | gm/ID in weak inversion | 1/(n U_T), with n from the rise of ID over 0.2 V to 0.4 V | 5% |
 
 ## Benchmark
