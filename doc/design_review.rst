@@ -107,9 +107,9 @@ named.
      - Partly. The tables run one deck a device and corner, with noise on
        a coarser subgrid of the sweep, and CI builds only the sizing grid
        (``make tables`` builds the full one). A clean clone held to two
-       cores (``taskset -c 0,1``, empty HOME) ran .ci/run in 6 min 51 s on
-       2026-12-23, of which the tests took 1 min 46 s and the sizing-grid
-       tables about 4 min, recorded in the README. The sign-off part is
+       cores (``taskset -c 0,1``, empty HOME) ran .ci/run in 5 min 40 s on
+       2026-12-23, of which the tests took 1 min 27 s and the sizing-grid
+       tables about 3 min 20 s, recorded in the README. The sign-off part is
        still the first cut's and will grow.
    * - R6
      - After a pulse node K droops by Q/C_K and the output undershoots by
