@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from meadow import design as designs
-from meadow import netlist
+from meadow import netlist, pdk, tables
 
 
 def netlist_command(arguments):
@@ -36,8 +36,6 @@ def budget_command(arguments):
 def tables_command(arguments):
     import concurrent.futures
     import threading
-
-    from meadow import pdk, tables
 
     kit = pdk.kit(arguments.kit)
     devices = list(kit.devices) if arguments.device == "all" else [arguments.device]
@@ -112,8 +110,6 @@ def main(argv=None):
     command.set_defaults(run=tables_command)
 
     arguments = parser.parse_args(argv)
-    from meadow import pdk, tables
-
     try:
         arguments.run(arguments)
     except (designs.DesignError, pdk.KitError, tables.TableError) as error:

@@ -230,11 +230,22 @@ def _errors(output):
     return [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
 
 
+def _check(folder, deck, code, output, log):
+    errors = _errors(output)
+    if code != 0 or errors:
+        raise TableError(f"ngspice failed on {folder / deck} ({errors[0] if errors else f'exit {code}'}); see {log}")
+
+
+def _sign(device):
+    """Bias sign of a device, since the tables hold magnitudes."""
+    return -1 if device == "pfet" else 1
+
+
 # SCREENING
 def screen(kit, device, corner, geometries, temps, folder, init, progress=None):
     """Drops each geometry that the kit refuses at parameter checking, one model load a refusal."""
     template = environment().get_template("tables_screen.sp.j2")
-    sign = -1 if device == "pfet" else 1
+    sign = _sign(device)
     remaining = {geometry.name: geometry for geometry in geometries}
     refused = []
     for _ in range(len(geometries) + 1):
@@ -247,10 +258,7 @@ def screen(kit, device, corner, geometries, temps, folder, init, progress=None):
         except TableError as error:
             raise TableError(f"{error}; see {folder / 'screen.sp'} and {log}") from None
         if found is None:
-            errors = _errors(output)
-            if code != 0 or errors:
-                raise TableError(f"ngspice failed on {folder / 'screen.sp'} ({errors[0] if errors else f'exit {code}'}); "
-                                 f"see {log}")
+            _check(folder, "screen.sp", code, output, log)
             return list(remaining.values()), refused
         name, reason = found
         if name not in remaining:
@@ -267,7 +275,7 @@ def screen(kit, device, corner, geometries, temps, folder, init, progress=None):
 
 # SWEEP
 def render_sweep(kit, device, corner, grid, geometries):
-    sign = -1 if device == "pfet" else 1
+    sign = _sign(device)
     blocks = []
     for index, temp in enumerate(grid.temps):
         sweeps = [(_text(-sign * vsb), _text(sign * vds)) for vsb in grid.vsb for vds in grid.vds]
@@ -297,7 +305,7 @@ def _columns(plot, path):
 
 
 def _read_sweep(folder, kit, device, grid, geometries, shape, index):
-    sign = -1 if device == "pfet" else 1
+    sign = _sign(device)
     path = folder / f"sweep_{index}.raw"
     try:
         plots = rawfile.read(path)
@@ -416,9 +424,7 @@ def build(kit, device, corner, grid, folder, output, init=None, progress=None):
         stale.unlink()
     text = render_sweep(kit, device, corner, grid, accepted)
     code, log_text, log = run_ngspice(folder, "sweep.sp", text, init + kit.fast_load)
-    errors = _errors(log_text)
-    if code != 0 or errors:
-        raise TableError(f"ngspice failed on {folder / 'sweep.sp'} ({errors[0] if errors else f'exit {code}'}); see {log}")
+    _check(folder, "sweep.sp", code, log_text, log)
     swept = time.monotonic() - started - screened
 
     main_shape = (len(grid.fingers), len(grid.widths), len(grid.lengths), len(grid.temps), len(grid.vsb),
@@ -471,7 +477,7 @@ def build(kit, device, corner, grid, folder, output, init=None, progress=None):
 # SECOND SIMULATION
 def direct(kit, device, corner, folder, *, width, length, vgs, vds, vsb, temp=27, step=0.005):
     """One transistor on its own: operating point, central differences, AC and noise, for checking tables."""
-    sign = -1 if device == "pfet" else 1
+    sign = _sign(device)
     values = {"library": kit.library_path(), "corner": kit.check_corner(corner), "model": kit.model(device),
               "path": kit.instance("dut", device), "width": _text(width), "length": _text(length),
               "temp": _text(temp)}
@@ -482,9 +488,7 @@ def direct(kit, device, corner, folder, *, width, length, vgs, vds, vsb, temp=27
     deck = environment().get_template("tables_direct.sp.j2").render(**values)
     folder = Path(folder)
     code, output, log = run_ngspice(folder, "direct.sp", deck, kit.init)
-    errors = _errors(output)
-    if code != 0 or errors:
-        raise TableError(f"ngspice failed on {folder / 'direct.sp'} ({errors[0] if errors else f'exit {code}'}); see {log}")
+    _check(folder, "direct.sp", code, output, log)
     if output.count("noise_plot = Noise Spectral Density Curves") != 2:
         raise TableError(f"{log}: the noise figures are not from two noise spectra")
     found = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", output, re.M)}
