@@ -1,7 +1,7 @@
 PYTHON ?= python3
 DESIGN ?= designs/csa.toml
 
-.PHONY: all netlist layout signoff test tables tables-sizing plots clean
+.PHONY: all netlist layout signoff test tables tables-sizing equations plots clean
 
 all: netlist layout signoff
 
@@ -22,6 +22,9 @@ tables:
 
 tables-sizing:
 	$(PYTHON) -m meadow tables --grid sizing
+
+equations:
+	$(PYTHON) -m meadow equations $(DESIGN) --corner all
 
 plots:
 	$(PYTHON) -m meadow.plots --tables build/tables --output doc/tables

@@ -55,8 +55,13 @@ named.
        factor (n = 2.24 for the nfet in weak inversion at L = 1 µm) and a
        channel-noise factor γ = S_id/(4kT gm) of 1.23 for the nfet at
        gm/ID = 15, well above the 0.72 the plan took (doc/tables.md). The
-       equation layer against .noise at one point and the agreement proof
-       are planned (steps: equations, proof).
+       equation layer carries every term of this row, and the bias
+       mirrors besides (doc/equations.md). It predicts 150 e- at ss
+       against the bench's 154 e-, with M4's channel noise at 37%, M1 at
+       19%, M13 at 12%, M4's flicker noise at 3% and M5 at 3% of ENC².
+       Its linear channel agrees with ngspice's .ac and .noise of the
+       same linear circuit within 2% (tests/test_equations_spice.py). The
+       agreement proof is planned (step: proof).
    * - R3
      - At cap high C_F is 11.24 fF (14.25 mV/ke- before h), so h1 + h2 must
        stay at or below 0.21 at ss. With the paper's I_K of 25 nA, ss gives
@@ -73,8 +78,12 @@ named.
      - Partly. spec:charge_sensitivity is met on the extracted netlist in
        ``signoff run`` (12.34 mV/ke- at ss, 16.78 mV/ke- at ff). M1 and M2
        are two 0.42 µm × 6 µm fingers each at I_K/2 with gm/ID of 18, in the
-       same inversion as M4. Sizing of the h window at every corner is
-       planned (step: sizing).
+       same inversion as M4. The equation layer predicts 12.11 and
+       16.60 mV/ke- there from the peak of its linear channel. Expression (4)
+       gives 8.5 and 8.4 mV/ke- at the same points, because τ2/τ3 is only
+       9.7 and 4.7 there, so the h window is to be held on the numerical
+       peak and not on (4). Sizing of the window at every corner is planned
+       (step: sizing).
    * - R4
      - The op deck named devices (``@m.xcsa.xm4…[vdsat]``). On the extracted
        netlist ngspice answers "no such device", the run is void, and
@@ -128,7 +137,12 @@ named.
        about 0.35%, inside the 0.5% budget. The tran bench runs each charge
        in a separate run from a settled baseline and prints
        tran.recovery_us, 0.53 to 0.84 µs on the extracted netlist, so the
-       stretch row recovery is met.
+       stretch row recovery is met. The equation layer predicts κ_g of
+       0.30 to 0.32 and a κ_g term of 0.37% to 0.45%. Its linear channel
+       also shows that after extraction the undershoot after 1 ke- is set
+       by the tail's capacitance and the pair's charge (13% of the peak
+       predicted, 10% in ngspice at tt), not by the κ_g term
+       (doc/equations.md).
    * - R7
      - With the linear model at ss, I_K = 12.5 nA recovers in 1140 ns and
        I_K = 20 nA gives 11.65 mV/ke-. Recovery and sensitivity together
@@ -138,7 +152,9 @@ named.
        listed with its best figure.
      - Partly. The first cut runs I_K = 20 nA, inside the band, with
        recovery of 0.84 µs and 12.34 mV/ke- at ss after extraction. The
-       sizing report is planned (step: sizing).
+       equation layer, with the first cut's wiring, puts the band at ss at
+       about 17 to 26 nA (recovery within 1 µs, and G_Q 5% above the
+       window's floor). The sizing report is planned (step: sizing).
    * - R8
      - At zero leakage the ENC over I_K = 6.25 to 50 nA moves only 4% to 9%
        a step, inside the 30% agreement band, so the rank proof can swap two
@@ -148,7 +164,11 @@ named.
      - The rank proof runs at zero leakage with I_K points four times apart
        (5, 20 and 80 nA). ENC with leakage is a separate stretch figure
        (enc_leak), as in Section I-C of the paper.
-     - Planned (step: proof). The I_K rank test.
+     - Partly. The equation layer predicts ENC at tt at zero leakage of
+       119, 134 and 174 e- for I_K of 5, 20 and 80 nA, and 198, 160 and
+       184 e- with 10 nA of leakage, so the order changes as the row says
+       (doc/equations.md). The rank test against .noise is planned (step:
+       proof).
    * - R9
      - Tables at three corners cannot check the crossings. The V_REF window
        is bounded at ss −40 °C and ff 85 °C, 183 mV and 221 mV away from the

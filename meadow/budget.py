@@ -35,3 +35,21 @@ def branches(design):
 
 def supply_current(design):
     return sum(branches(design).values())
+
+
+def device_currents(design):
+    """Drain current of every transistor at zero leakage, in amperes, from the mirror ratios."""
+    branch = branches(design)
+    folded = branch["mpn"] * _ratio(design, "m10", "mnb")
+    tail = branch["mkl"] * _ratio(design, "m13", "mkd")
+    if folded >= branch["m5"]:
+        raise DesignError(f"the folded branch ({folded * 1e9:.0f} nA) takes all of M5's {branch['m5'] * 1e9:.0f} nA, "
+                          f"so M4 has no current")
+    return {
+        "m4": branch["m5"] - folded, "m5": branch["m5"], "m6": folded, "m7": branch["m7"], "m8": branch["m7"],
+        "m9": folded, "m10": folded, "m11": branch["m12"], "m12": branch["m12"],
+        "m1": tail / 2, "m2": tail / 2, "m3": branch["m3"], "m13": tail, "m14": branch["m14"],
+        "mpb": branch["ibias"], "mpn": branch["mpn"], "mnb": branch["mpn"],
+        "mkp": branch["ikrum"], "mkl": branch["mkl"], "mkd": branch["mkl"],
+        "mpr": branch["mpr"], "mr": branch["mpr"],
+    }

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from meadow import design as designs
-from meadow import netlist, pdk, tables
+from meadow import equations, netlist, pdk, tables
 
 
 def netlist_command(arguments):
@@ -31,6 +31,100 @@ def budget_command(arguments):
     for name, amps in budget.branches(design).items():
         print(f"{name} = {amps * 1e9:.2f} nA")
     print(f"idd_ua = {budget.supply_current(design) * 1e6:.4f}")
+
+
+EQUATION_FIGURES = [
+    ("GAIN STAGE", [
+        ("dc_gain_db", "dB", "gm4 times the resistance of both regulated cascodes"),
+        ("gbp_mhz", "MHz", "GBP = gm4 / (2 pi C_Z), (2)"),
+        ("f0_khz", "kHz", "GBP / A0, (1)"),
+        ("cz_ff", "fF", "C_Z, the load included"),
+        ("crossover_mhz", "MHz", "GBP C_F / (C'_D + C_F)"),
+    ]),
+    ("CHARGE SENSITIVITY", [
+        ("cin_ff", "fF", "C_in"),
+        ("cd_ff", "fF", "C'_D = C_D + C_in + protection"),
+        ("cf_ff", "fF", "C_F with the in-out coupling"),
+        ("ck_pf", "pF", "C_K with node K's wiring"),
+        ("tau1_us", "us", "C_K / gm_p"),
+        ("tau2_ns", "ns", "2 C_F / gm_n"),
+        ("tau3_ns", "ns", "(C'_D + C_F) / (2 pi C_F GBP)"),
+        ("x", "", "x of (5)"),
+        ("h1", "", "(5)"),
+        ("h2", "", "(6)"),
+        ("gain_closed_mv_per_ke", "mV/ke-", "G_Q of (4)"),
+        ("gain_f3_mv_per_ke", "mV/ke-", "peak of the inverse transform of (3)"),
+        ("gain_mv_per_ke", "mV/ke-", "peak of the linear channel"),
+        ("peaking_ns", "ns", "time of that peak"),
+    ]),
+    ("NOISE AT ZERO LEAKAGE", [
+        ("enc_e", "e-", "linear channel, every source, 1 Hz to 10 GHz"),
+        ("enc_18_e", "e-", "(18)"),
+        ("enc0_e", "e-", "ENC_0 of (19)"),
+        ("output_noise_uv", "uV", "rms at out"),
+        ("gamma_m4", "", "thermal factor of M4 from the tables"),
+        ("gamma_m3", "", "thermal factor of M3 from the tables"),
+        ("slope_nfet", "", "slope factor of the nfet at M4's geometry"),
+        ("slope_pfet", "", "slope factor of the pfet at M3's geometry"),
+        ("enc_leak_e", "e-", "with the leakage through M3 and its shot noise"),
+    ]),
+    ("BASELINE", [
+        ("kappa_g", "", "gm_p / gm_n"),
+        ("undershoot_pct", "%", "2 kappa_g C_F / C_K"),
+        ("undershoot_tau_us", "us", "C_K / gm_p"),
+        ("recovery_us", "us", "after 10 ke-, last exit from +-1% of the height"),
+        ("linear_limit_e", "e-", "3 v_T C_F, above which the pair saturates"),
+        ("idd_ua", "uA", "mirror ratios, references included"),
+    ]),
+]
+
+
+def equations_command(arguments):
+    from meadow import operating, predict
+
+    design = designs.load(arguments.design)
+    known = predict.corners(arguments.limits)
+    names = list(known) if arguments.corner == "all" else arguments.corner.split(",")
+    for name in names:
+        if name not in known:
+            raise designs.DesignError(f"{arguments.limits} has no corner {name!r} (known: {', '.join(known)})")
+    protection = predict.Protection(rs=arguments.rs, pad_side=arguments.pad_side * 1e-15,
+                                    input_side=arguments.input_side * 1e-15, diode_leakage=arguments.diode_leakage * 1e-9)
+    for number, name in enumerate(names):
+        corner = known[name]
+        nfet, pfet = predict.tables_for(corner, arguments.tables)
+        result = predict.figures(design, nfet, pfet, corner, protection=protection,
+                                 parasitics=not arguments.schematic)
+        if number:
+            print()
+        print(f"{design.cell} from {design.source} at {name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, "
+              f"cap {corner.passives}, C_D = {corner.cdet * 1e15:g} fF, C_L = {corner.cload * 1e15:g} fF")
+        print(f"tables from {arguments.tables} ({nfet.meta.get('grid')} grid); "
+              + ("no wiring or junctions" if arguments.schematic else "wiring and junctions from [parasitics]") + "; "
+              + (f"Rs = {protection.rs:g} ohm" if protection.rs or protection.input_side or protection.pad_side
+                 else "no input protection"))
+        point = result["operating"]
+        print("nodes: " + ", ".join(f"{node} {volts:.3f} V" for node, volts in point.nodes.items() if node != "vdd"))
+        device, margin = point.least_margin(operating.SATURATED)
+        print(f"least saturation margin: {device} at {margin * 1e3:.0f} mV above VDsat")
+        for device in point.devices.values():
+            for note in device.notes:
+                print(f"note: {device.name} {note}")
+        figures = result["figures"]
+        for title, rows in EQUATION_FIGURES:
+            print(f"# {title}")
+            for key, unit, meaning in rows:
+                print(f"{key} = {figures[key]:.4g}" + (f" {unit}" if unit else "") + f"  ({meaning})")
+            if title == "CHARGE SENSITIVITY":
+                order = result["hierarchy"]
+                held = order["tau1_tau2"] >= 10 and order["tau2_tau3"] >= 10
+                print(f"(4) against the peak of (3): {order['error'] * 100:+.1f}%, tau1/tau2 = {order['tau1_tau2']:.3g}, "
+                      f"tau2/tau3 = {order['tau2_tau3']:.3g}"
+                      + ("" if held else "; tau1 >> tau2 >> tau3 does not hold (a ratio below 10)"))
+            if title == "NOISE AT ZERO LEAKAGE":
+                print(f"{'source':<16} {'ENC (e-)':>9} {'share of ENC^2':>15}")
+                for source, electrons in sorted(result["terms_e"].items(), key=lambda item: -item[1]):
+                    print(f"{source:<16} {electrons:9.1f} {result['shares'][source] * 100:14.1f}%")
 
 
 def tables_command(arguments):
@@ -99,6 +193,18 @@ def main(argv=None):
     command.add_argument("design", nargs="?", default="designs/csa.toml")
     command.set_defaults(run=budget_command)
 
+    command = commands.add_parser("equations", help="figures of a design predicted by the equation layer")
+    command.add_argument("design", nargs="?", default="designs/csa.toml")
+    command.add_argument("--corner", default="tt", help="a corner of the limits file, several with commas, or all")
+    command.add_argument("--limits", default="signoff/csa.limits.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--schematic", action="store_true", help="leave out the wiring and junction allowances")
+    command.add_argument("--rs", type=float, default=0.0, help="series protection resistor (ohm)")
+    command.add_argument("--pad-side", type=float, default=0.0, help="protection capacitance on the bump pad (fF)")
+    command.add_argument("--input-side", type=float, default=0.0, help="protection capacitance on in (fF)")
+    command.add_argument("--diode-leakage", type=float, default=0.0, help="diode leakage into in (nA)")
+    command.set_defaults(run=equations_command)
+
     command = commands.add_parser("tables", help="gm/ID tables of the thick-oxide devices from batch ngspice")
     command.add_argument("--device", default="all", help="nfet, pfet or all")
     command.add_argument("--corner", default="all", help="tt, ss, ff, sf, fs or all")
@@ -112,7 +218,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (designs.DesignError, pdk.KitError, tables.TableError) as error:
+    except (designs.DesignError, pdk.KitError, tables.TableError, equations.EquationError) as error:
         print(f"meadow: {error}", file=sys.stderr)
         return 2
     return 0

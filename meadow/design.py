@@ -48,9 +48,9 @@ class Capacitor:
             return [f"X{self.name}"]
         return [f"X{self.name}_{index + 1}" for index in range(self.fingers)]
 
-    def farads(self):
-        # kit model: 2 fF/um2 of area plus a fringe that acts as 0.15 um on each side
-        return 2e-15 * (self.w + 0.15) * (self.l + 0.15) * self.fingers
+    def farads(self, passives="nominal"):
+        area, change = pdk.kit().mim(passives)
+        return area * (self.w + change) * (self.l + change) * self.fingers
 
 
 @dataclasses.dataclass(frozen=True)
@@ -62,6 +62,7 @@ class Design:
     devices: dict
     capacitors: dict
     source: str
+    parasitics: dict = dataclasses.field(default_factory=dict)
 
 
 def _number(table, key, where, low, high=None):
@@ -115,6 +116,8 @@ def _capacitor(name, table):
 REQUIRED_DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11", "m12", "m13", "m14",
                     "mpb", "mpn", "mnb", "mkp", "mkl", "mkd", "mpr", "mr"]
 REQUIRED_CAPACITORS = ["cf", "ck", "ctail", "cref"]
+# nodes of the schematic that a parasitic allowance may name, and cf for the coupling across C_F
+PARASITIC_NODES = ["in", "out", "fold", "tail", "nk", "cf"]
 
 
 def load(path):
@@ -145,5 +148,13 @@ def load(path):
     if extra:
         raise DesignError(f"{path}: devices that the schematic has no place for: {', '.join(extra)}")
 
+    parasitics = data.get("parasitics", {})
+    if not isinstance(parasitics, dict):
+        raise DesignError(f"{path}: [parasitics] must be a table")
+    unknown = sorted(set(parasitics) - set(PARASITIC_NODES))
+    if unknown:
+        raise DesignError(f"{path}: [parasitics] names nodes that the schematic does not have: {', '.join(unknown)}")
+    parasitics = {node: _number(parasitics, node, "[parasitics]", 0.0, 10000.0) * 1e-15 for node in parasitics}
+
     return Design(cell, _number(top, "cdet_ff", "[design]", 0.0, 1000.0), _number(top, "ibias_na", "[design]", 1.0, 10000.0),
-                  _number(top, "ikrum_na", "[design]", 0.1, 1000.0), devices, capacitors, path.as_posix())
+                  _number(top, "ikrum_na", "[design]", 0.1, 1000.0), devices, capacitors, path.as_posix(), parasitics)

@@ -151,6 +151,62 @@ class Table:
         result["gm_id"] = gm_id
         return result
 
+    def at_current(self, current, *, width, length, vds, vsb, temp, fingers=1):
+        """Every quantity, VGS among them, where the drain current takes the given value."""
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not current > 0 \
+                or not math.isfinite(current):
+            raise TableError(f"{self}: a drain current must be positive, not {current!r}")
+        f, w, t, neighbours = self._place(fingers, width, length, temp, vds, vsb)
+        vgs_axis = self.axes["vgs"]
+        samples = {name: [] for name in (*QUANTITIES, "vgs")}
+        for (l, wl), (b, wb), (d, wd) in neighbours:
+            weight = wl * wb * wd
+            if weight == 0:
+                continue
+            at = (f, w, l, t, b, d)
+            where = f"W = {width:g} um, L = {self.axes['lengths'][l]:g} um, VDS = {self.axes['vds'][d]:g} V, " \
+                    f"VSB = {self.axes['vsb'][b]:g} V, {temp:g} C"
+            index, fraction = self._current_crossing(at, current, where)
+            for name, value in self._along_vgs(at, index, fraction).items():
+                samples[name].append((weight, value))
+            samples["vgs"].append((weight, vgs_axis[index] + fraction * (vgs_axis[index + 1] - vgs_axis[index])))
+        return self._derived(combine(samples), width * fingers, vds=vds, vsb=vsb, temp=temp)
+
+    def _current_crossing(self, at, current, where):
+        """Index and fraction along VGS of the highest VGS step over which ID passes through current."""
+        ids = self.values["id"][at]
+        if not np.all(np.isfinite(ids)) or ids[-1] <= 0:
+            raise TableError(f"{self}: no current flows at {where}")
+        if current > ids[-1]:
+            raise TableError(f"{self}: ID = {current:.4g} A is above the largest in the table ({ids[-1]:.4g} A) "
+                             f"at {where}")
+        target = math.log(current)
+        for index in range(len(ids) - 2, -1, -1):
+            low, high = ids[index], ids[index + 1]
+            if not 0 < low <= current <= high:
+                continue
+            if low == high:
+                return index, 0.0
+            lower, upper = 0.0, 1.0
+            for _ in range(50):
+                middle = (lower + upper) / 2
+                if self._log_current(at, index, middle) < target:
+                    lower = middle
+                else:
+                    upper = middle
+            return index, (lower + upper) / 2
+        raise TableError(f"{self}: ID = {current:.4g} A is below the least current in the table at {where}")
+
+    def _log_current(self, at, index, u):
+        """ln ID on the cubic Hermite curve between two VGS points, whose end slopes are the tabulated gm/ID."""
+        step = self.axes["vgs"][index + 1] - self.axes["vgs"][index]
+        i0, i1 = self.values["id"][at][index], self.values["id"][at][index + 1]
+        g0, g1 = self.values["gm"][at][index], self.values["gm"][at][index + 1]
+        if not (i0 > 0 and i1 > 0 and g0 > 0 and g1 > 0):
+            raise TableError(f"{self}: no positive current and gm between two VGS points")
+        h00, h10, h01, h11 = 2 * u**3 - 3 * u**2 + 1, u**3 - 2 * u**2 + u, -2 * u**3 + 3 * u**2, u**3 - u**2
+        return h00 * math.log(i0) + h10 * step * g0 / i0 + h01 * math.log(i1) + h11 * step * g1 / i1
+
     def _along_vgs(self, at, index, fraction):
         """Quantities a fraction of the way from one VGS point to the next.
 
@@ -163,12 +219,8 @@ class Table:
         values = {name: blend(name, [(1 - fraction, low), (fraction, high)]) for name, (low, high) in pair.items()}
         (i0, i1), (g0, g1) = pair["id"], pair["gm"]
         if i0 > 0 and i1 > 0 and g0 > 0 and g1 > 0:
-            step = self.axes["vgs"][index + 1] - self.axes["vgs"][index]
-            u = fraction
-            h00, h10, h01, h11 = 2 * u**3 - 3 * u**2 + 1, u**3 - 2 * u**2 + u, -2 * u**3 + 3 * u**2, u**3 - u**2
-            log_current = (h00 * math.log(i0) + h10 * step * g0 / i0 + h01 * math.log(i1) + h11 * step * g1 / i1)
-            values["id"] = math.exp(log_current)
-            values["gm"] = values["id"] * ((1 - u) * g0 / i0 + u * g1 / i1)
+            values["id"] = math.exp(self._log_current(at, index, fraction))
+            values["gm"] = values["id"] * ((1 - fraction) * g0 / i0 + fraction * g1 / i1)
         return values
 
     def noise_at(self, *, width, length, vgs, vds, vsb, temp, fingers=1):

@@ -15,12 +15,13 @@ from meadow import rawfile
 from meadow.netlist import environment
 
 # saved from the kit's transistor at every point; the overlap terms are folded into the totals
-SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "vth", "vdsat")
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
+SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cds", "css", "csg", "cgso", "cgdo", "capbd", "capbs",
+         "vth", "vdsat")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cds", "css", "csg", "vth", "vdsat")
 NOISE = ("thermal", "flicker", "gamma")
 NOISE_START, NOISE_STOP = 1e3, 1e5
 BOLTZMANN = 1.380649e-23
-FORMAT = 1
+FORMAT = 2
 
 
 class TableError(Exception):
@@ -342,6 +343,12 @@ def _read_sweep(folder, kit, device, grid, geometries, shape, index):
         arrays["cgg"][where] = values["cgg"] + values["cgso"] + values["cgdo"]
         arrays["cgs"][where] = -values["cgs"] + values["cgso"]
         arrays["cgd"][where] = -values["cgd"] + values["cgdo"]
+        # rows of the drain and source charge, kept as dQ/dV with their signs; the junctions keep their
+        # gate-edge sidewall even with no drain or source area given
+        arrays["cdd"][where] = values["cdd"] + values["cgdo"] + values["capbd"]
+        arrays["cds"][where] = values["cds"]
+        arrays["css"][where] = values["css"] + values["cgso"] + values["capbs"]
+        arrays["csg"][where] = values["csg"] - values["cgso"]
     path.unlink()
     return arrays
 
@@ -461,7 +468,7 @@ def build(kit, device, corner, grid, folder, output, init=None, progress=None):
         "temperatures_c": list(grid.temps), "ngspice": version, "init": list(init),
         "geometries": len(geometries), "refused": refused, "noise_points_without_figure": unreadable,
         "seconds": {"screen": round(screened, 1), "sweep": round(swept, 1)},
-        "units": {"id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cgs": "F", "cgd": "F", "vth": "V",
+        "units": {"id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F", "cds": "F", "css": "F", "csg": "F", "vth": "V",
                   "vdsat": "V", "thermal": "A2/Hz", "flicker": "A2/Hz", "widths": "um", "lengths": "um"},
     }
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -494,14 +501,15 @@ def direct(kit, device, corner, folder, *, width, length, vgs, vds, vsb, temp=27
     found = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", output, re.M)}
     expected = ("gm_op", "vth_op", "vdsat_op", "id_terminal", "id_gate_up", "id_gate_down", "id_drain_up",
                 "id_drain_down", "id_body_up", "id_body_down", "cgg_ac", "current_gain", "cgd_ac", "cgb_ac",
-                "noise_low", "noise_high", "noise_top")
+                "cdd_ac", "cds_ac", "css_ac", "csg_ac", "noise_low", "noise_high", "noise_top")
     missing = [name for name in expected if name not in found]
     if missing:
         raise TableError(f"{log}: no figure {', '.join(missing)}")
     # the zero-volt source reads the drain current of a pfet as negative
     currents = {name: sign * value for name, value in found.items() if name.startswith("id_")}
     return {
-        **{name: found[name] for name in ("gm_op", "vth_op", "vdsat_op", "cgg_ac", "cgd_ac")},
+        **{name: found[name] for name in ("gm_op", "vth_op", "vdsat_op", "cgg_ac", "cgd_ac", "cdd_ac", "cds_ac",
+                                          "css_ac", "csg_ac")},
         # the source is the AC ground, so the rest of Cgg is Cgs
         "cgs_ac": found["cgg_ac"] - found["cgd_ac"] - found["cgb_ac"],
         "id": currents["id_terminal"],

@@ -113,6 +113,10 @@ def test_table_against_a_direct_simulation(test_tables, tmp_path, device, vgs):
     assert value["cgg"] == pytest.approx(sim["cgg_ac"], rel=0.02)
     assert value["cgd"] == pytest.approx(sim["cgd_ac"], rel=0.02)
     assert value["cgs"] == pytest.approx(sim["cgs_ac"], rel=0.02)
+    # the charge rows of drain and source, with their signs
+    for name in ("cdd", "cds", "css", "csg"):
+        assert value[name] == pytest.approx(sim[f"{name}_ac"], rel=0.02, abs=1e-18), name
+    assert value["css"] > 0 and value["csg"] < 0
     assert value["ft"] == pytest.approx(sim["ft_gain"], rel=0.05)
     check_noise(found.noise_at(**where), sim, where["temp"])
 

@@ -5,7 +5,8 @@ vd d 0 dc {{ vd }}
 vb b 0 dc {{ vb }}
 vm d dm 0
 hn nout 0 vm 1
-xdut dm g 0 b {{ model }} w={{ width }} l={{ length }} nf=1
+vs s 0 0
+xdut dm g s b {{ model }} w={{ width }} l={{ length }} nf=1
 
 .temp {{ temp }}
 
@@ -46,14 +47,26 @@ alter vg ac=0
 alter vd ac=1
 ac lin 1 1e5 1e5
 let cgd_ac = imag(vg#branch) / (2 * pi * 1e5)
+let cdd_ac = imag(vm#branch) / (2 * pi * 1e5)
 echo "cgd_ac = $&cgd_ac"
+echo "cdd_ac = $&cdd_ac"
 alter vd ac=0
 alter vb ac=1
 ac lin 1 1e5 1e5
 let cgb_ac = imag(vg#branch) / (2 * pi * 1e5)
 echo "cgb_ac = $&cgb_ac"
 alter vb ac=0
+alter vs ac=1
+ac lin 1 1e5 1e5
+let cds_ac = imag(vm#branch) / (2 * pi * 1e5)
+let css_ac = -imag(vs#branch) / (2 * pi * 1e5)
+echo "cds_ac = $&cds_ac"
+echo "css_ac = $&css_ac"
+alter vs ac=0
 alter vg ac=1
+ac lin 1 1e5 1e5
+let csg_ac = -imag(vs#branch) / (2 * pi * 1e5)
+echo "csg_ac = $&csg_ac"
 noise v(nout) vg dec 2 1e3 1e5
 setplot previous
 let noise_low = onoise_spectrum[0]

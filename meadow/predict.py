@@ -1,0 +1,238 @@
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+from meadow import budget, equations, lookup, operating
+from meadow.design import DesignError
+from meadow.equations import ELECTRON
+
+KILO_ELECTRONS = 1000 * ELECTRON
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+    cdet: float
+    cload: float
+    ileak: float
+
+
+def corners(path="signoff/csa.limits.toml"):
+    """The specification's corners with their test conditions."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    found = {}
+    for entry in data.get("corner", []):
+        where = f"{path}: corner {entry.get('name')!r}"
+        try:
+            params = entry["params"]
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          entry.get("cap", "nominal"), float(params["cdet"]),
+                                          float(params["cload"]), float(params["ileak"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise DesignError(f"{where} lacks a readable {error}") from None
+    if not found:
+        raise DesignError(f"{path}: no corners")
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Protection:
+    """The input protection as the equation layer sees it: a series resistor from the bump pad, capacitance on
+    either side of it, and the diodes' leakage into the input node."""
+    rs: float = 0.0
+    pad_side: float = 0.0
+    input_side: float = 0.0
+    diode_leakage: float = 0.0
+
+
+def channel(design, point, corner, *, protection=Protection(), parasitics=True, leakage=0.0, m3=None):
+    """The equation layer's linear channel for an operating point."""
+    devices = point.devices
+    temp = equations.kelvin(point.temp)
+    extra = design.parasitics if parasitics else {}
+    m1, m2, m3 = devices["m1"], devices["m2"], m3 or devices["m3"]
+    m4, m6, m9 = devices["m4"], devices["m6"], devices["m9"]
+    booster = devices["m7"].gm / (devices["m7"].gds + devices["m8"].gds)
+    fold_gain = m4.gm / (m6.gm * (1 + booster))
+
+    cf = design.capacitors["cf"].farads(corner.passives) + extra.get("cf", 0.0)
+    ck = design.capacitors["ck"].farads(corner.passives) + extra.get("nk", 0.0)
+    cin = m4.cgg + m4.cgd * fold_gain + m1.cdd + m3.cdd + extra.get("in", 0.0) + protection.input_side
+    cz = corner.cload + m9.cgd + m6.cgd + m2.cgg + extra.get("out", 0.0)
+    tail = m1.css + m2.css + devices["m13"].cdd + extra.get("tail", 0.0)
+
+    gm4 = m4.gm
+
+    def gate(device):
+        return dict(white=device.thermal(temp) / gm4 ** 2, flicker=device.flicker_1k() / gm4 ** 2,
+                    exponent=device.flicker_exponent)
+
+    def drain(device):
+        return dict(white=device.thermal(temp), flicker=device.flicker_1k(), exponent=device.flicker_exponent)
+
+    noise = [
+        equations.Noise("M4 thermal", (("gate", 1.0),), white=m4.thermal(temp) / gm4 ** 2),
+        equations.Noise("M4 flicker", (("gate", 1.0),), flicker=m4.flicker_vg2_1k, exponent=m4.flicker_exponent),
+        equations.Noise("M5", (("gate", 1.0),), **gate(devices["m5"])),
+        equations.Noise("M10", (("gate", 1.0),), **gate(devices["m10"])),
+        equations.Noise("M3", (("in", 1.0),), **drain(m3)),
+        equations.Noise("M1", (("in", -1.0), ("tail", 1.0)), **drain(m1)),
+        equations.Noise("M13", (("tail", -1.0),), **drain(devices["m13"])),
+        equations.Noise("M2", (("k", -1.0), ("tail", 1.0)), **drain(m2)),
+        equations.Noise("M14", (("k", 1.0),), **drain(devices["m14"])),
+    ]
+    noise += mirror_noise(design, devices, temp, corner, m3)
+    if protection.diode_leakage > 0:
+        noise.append(equations.Noise("diode leakage", (("in", 1.0),),
+                                     white=equations.shot_density(protection.diode_leakage)))
+    if leakage > 0:
+        noise.append(equations.Noise("detector leakage", (("det", 1.0),), white=equations.shot_density(leakage)))
+
+    detector = corner.cdet + protection.pad_side
+    return equations.Channel(gm=gm4, a0=dc_gain(point), cz=cz, cf=cf, cin=cin, cdet=detector, gmn=m1.gm, gmp=m3.gm,
+                             ck=ck, rs=protection.rs, ct=tail, gmbs_n=m1.gmbs, c_out_tail=m2.cgs,
+                             c_tail_out=-m2.csg, c_in_tail=m1.cds, c_k_tail=m2.cds, temp=temp, noise=tuple(noise))
+
+
+def mirror_noise(design, devices, temp, corner, m3):
+    """Noise of the bias diodes and their legs, carried to the devices that they bias.
+
+    Each bias node is the diode's 1/gm with the gate capacitance on the node (and the filter capacitor where
+    there is one), so its noise reaches the mirror outputs below the corner gm/(2 pi C). The correlation
+    between outputs of one node (M5, M12, the NMOS leg and the replica leg all hang on ibias) is left out.
+    """
+    def gates(*names):
+        return sum(devices[name].cgg for name in names)
+
+    def corner_of(diode, capacitance):
+        return devices[diode].gm / (2 * math.pi * capacitance)
+
+    def term(label, source, ratio, nodes, scale=1.0, corner=0.0):
+        device = devices[source]
+        gain = (ratio * scale) ** 2
+        return equations.Noise(label, nodes, white=gain * device.thermal(temp), flicker=gain * device.flicker_1k(),
+                               exponent=device.flicker_exponent, corner=corner)
+
+    gm4 = devices["m4"].gm
+    gate = (("gate", 1.0),)
+    ibias = corner_of("mpb", gates("mpb", "mpn", "m5", "m12", "mpr"))
+    nbias = corner_of("mnb", gates("mnb", "m10", "m8"))
+    kbias = corner_of("mkd", gates("mkd", "m13") + design.capacitors["ctail"].farads(corner.passives))
+    ikrum = corner_of("mkp", gates("mkp", "mkl", "m14"))
+    vref = corner_of("mr", gates("mr", "m1") + design.capacitors["cref"].farads(corner.passives))
+    m5, m10, m13, m14, m1 = (devices[name] for name in ("m5", "m10", "m13", "m14", "m1"))
+    return [
+        term("MPB to M5", "mpb", m5.gm / devices["mpb"].gm, gate, 1 / gm4, ibias),
+        term("MNB to M10", "mnb", m10.gm / devices["mnb"].gm, gate, 1 / gm4, nbias),
+        term("MPN to M10", "mpn", m10.gm / devices["mnb"].gm, gate, 1 / gm4, nbias),
+        term("MKD to M13", "mkd", m13.gm / devices["mkd"].gm, (("tail", -1.0),), 1.0, kbias),
+        term("MKL to M13", "mkl", m13.gm / devices["mkd"].gm, (("tail", -1.0),), 1.0, kbias),
+        term("MKP to M14", "mkp", m14.gm / devices["mkp"].gm, (("k", 1.0),), 1.0, ikrum),
+        # V_REF moves M1's gate, which steers gm1 v of current from the input into the tail
+        term("MR to V_REF", "mr", m1.gm / devices["mr"].gm, (("in", -1.0), ("tail", 1.0)), 1.0, vref),
+        term("MPR to V_REF", "mpr", m1.gm / devices["mr"].gm, (("in", -1.0), ("tail", 1.0)), 1.0, vref),
+    ]
+
+
+def dc_gain(point):
+    """gm4 times the output resistance of the two regulated cascodes."""
+    d = point.devices
+    fold = 1 / (d["m4"].gds + d["m5"].gds)
+    upper_boost = d["m7"].gm / (d["m7"].gds + d["m8"].gds)
+    lower_boost = d["m11"].gm / (d["m11"].gds + d["m12"].gds)
+    r6, r9, r10 = 1 / d["m6"].gds, 1 / d["m9"].gds, 1 / d["m10"].gds
+    upper = r6 + fold + (d["m6"].gm + d["m6"].gmbs) * (1 + upper_boost) * r6 * fold
+    lower = r9 + r10 + (d["m9"].gm + d["m9"].gmbs) * (1 + lower_boost) * r9 * r10
+    # part of M4's signal current is lost to the folding node's own conductance
+    share = fold / (fold + 1 / (d["m6"].gm * (1 + upper_boost)))
+    return d["m4"].gm * share * upper * lower / (upper + lower)
+
+
+def figures(design, nfet, pfet, corner, *, protection=Protection(), parasitics=True, charge=10e3 * ELECTRON):
+    """Predicted figures of a design at a corner, from the tables and the equation layer."""
+    point = operating.solve(design, nfet, pfet, vdd=corner.vdd, temp=corner.temp, corner=corner.name)
+    model = channel(design, point, corner, protection=protection, parasitics=parasitics)
+    temp = model.temp
+    d = point.devices
+    gm4, gmn, gmp = model.gm, model.gmn, model.gmp
+    cd = model.cdet + model.cin
+    gbp = equations.gain_bandwidth_from_gm(gm4, model.cz)
+    tau1, tau2, tau3 = equations.time_constants(gmn, gmp, model.ck, model.cf, cd, gbp)
+    peak = model.peak()
+    paper_peak = equations.transfer_peak(gmn, gmp, model.ck, model.cf, cd, gbp)
+    noise = model.enc()
+    result = {
+        "dc_gain_db": equations.decibels(model.a0),
+        "gbp_mhz": gbp / 1e6,
+        "f0_khz": gbp / model.a0 / 1e3,
+        "cz_ff": model.cz * 1e15,
+        "cin_ff": model.cin * 1e15,
+        "cd_ff": cd * 1e15,
+        "cf_ff": model.cf * 1e15,
+        "ck_pf": model.ck * 1e12,
+        "crossover_mhz": gbp * model.cf / (cd + model.cf) / 1e6,
+        "tau1_us": tau1 * 1e6,
+        "tau2_ns": tau2 * 1e9,
+        "tau3_ns": tau3 * 1e9,
+        "x": equations.h1_argument(gmn, model.cf, cd, gbp),
+        "h1": equations.h1(gmn, model.cf, cd, gbp),
+        "h2": equations.h2(gmn, gmp, model.cf, model.ck),
+        "gain_closed_mv_per_ke": equations.charge_sensitivity(gmn, gmp, model.ck, model.cf, cd, gbp)
+        * KILO_ELECTRONS * 1e3,
+        "gain_f3_mv_per_ke": paper_peak.value * KILO_ELECTRONS * 1e3,
+        "gain_mv_per_ke": peak.value * KILO_ELECTRONS * 1e3,
+        "peaking_ns": peak.time * 1e9,
+        "enc_e": noise["enc_e"],
+        "enc_18_e": equations.enc_closed(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck, model.cf, cd, gbp,
+                                            temp) / ELECTRON,
+        "enc0_e": math.sqrt(equations.enc0_squared(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck, model.cf,
+                                                   cd, gbp, temp)) / ELECTRON,
+        "output_noise_uv": math.sqrt(noise["output_noise_v2"]) * 1e6,
+        "kappa_g": equations.kappa(gmn, gmp),
+        "undershoot_pct": equations.undershoot(gmn, gmp, model.cf, model.ck) * 100,
+        "undershoot_tau_us": equations.undershoot_time_constant(model.ck, gmp) * 1e6,
+        "recovery_us": equations.recovery_time(charge * peak.value, d["m13"].current, gmn, gmp, model.cf,
+                                               model.ck, peak.time) * 1e6,
+        "linear_limit_e": equations.linear_limit(model.cf, temp) / ELECTRON,
+        "gamma_m4": d["m4"].gamma,
+        "gamma_m3": d["m3"].gamma,
+        "slope_nfet": equations.slope_factor(_weak(nfet, design.devices["m4"], d["m4"], point.temp), temp),
+        "slope_pfet": equations.slope_factor(_weak(pfet, design.devices["m3"], d["m3"], point.temp), temp),
+        "idd_ua": budget.supply_current(design) * 1e6,
+    }
+    leaky = _leaky(design, point, corner, nfet, pfet, protection, parasitics)
+    result["enc_leak_e"] = leaky.enc()["enc_e"]
+    return {"figures": result, "terms_e": noise["terms_e"], "shares": noise["shares"], "operating": point,
+            "channel": model, "charge": charge,
+            "hierarchy": {"tau1_tau2": tau1 / tau2, "tau2_tau3": tau2 / tau3,
+                          "error": result["gain_closed_mv_per_ke"] / result["gain_f3_mv_per_ke"] - 1}}
+
+
+def _weak(table, transistor, device, temp):
+    return operating.weak_inversion_gm_id(table, width=transistor.w, length=transistor.l,
+                                          vds=device.vds, vsb=device.vsb, temp=temp)
+
+
+def _leaky(design, point, corner, nfet, pfet, protection, parasitics):
+    """The channel with the detector's leakage drawn through M3 and its shot noise added."""
+    transistor = design.devices["m3"]
+    m3 = point.devices["m3"]
+    leaky_m3 = operating.evaluate(pfet, transistor, m3.current + corner.ileak, vds=m3.vds, vsb=m3.vsb,
+                                  temp=point.temp)
+    return channel(design, point, corner, protection=protection, parasitics=parasitics, leakage=corner.ileak,
+                   m3=leaky_m3)
+
+
+def tables_for(corner, folder="build/tables", kit=None):
+    return (lookup.load("nfet", corner.process, folder, kit), lookup.load("pfet", corner.process, folder, kit))

@@ -2,7 +2,7 @@
 
 Meadow sizes a low-noise charge-sensitive amplifier (CSA) for a hybrid-pixel test channel on SKY130 thick-oxide devices at 3.3 V. It renders the CSA's netlist from a design file through Jinja2 templates, writes its layout as Magic Tcl, and signs the cell off with ngspice benches on the extracted netlist. The input pad network (padnet) and the 4:1 monitor multiplexer (mux4) follow once the CSA is signed off.
 
-The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables of the two thick-oxide devices are built (doc/tables.md). The equation layer and the sizing pass that will read them and choose the sizes are not built yet, and signoff/pending lists them with every other open item.
+The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables of the two thick-oxide devices are built (doc/tables.md), and the equation layer predicts a design's figures from them (doc/equations.md). The sizing pass that will choose the sizes is not built yet, and signoff/pending lists it with every other open item.
 
 ## Commands
 
@@ -12,11 +12,12 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 | `make test` | runs the tests (pytest) |
 | `make tables` | builds the gm/ID tables on the full grid into build/tables (outside CI) |
 | `make tables-sizing` | builds them on the sizing grid, as CI does |
+| `make equations` | prints the figures that the equation layer predicts for designs/csa.toml at tt, ss and ff |
 | `make plots` | redraws the plots in doc/tables from build/tables |
 
 `make netlist` and `make layout` run the first two steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
 
-The tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). They land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. `python3 -m meadow.benchmark` times one model load against one ngspice run a point, and `python3 -m meadow.benchmark --accuracy` holds lookups between grid points against direct simulations.
+The tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). They land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. `python3 -m meadow equations DESIGN` takes `--corner` (a corner of signoff/csa.limits.toml, several with commas, or all), `--tables`, `--schematic` (no wiring or junction allowance) and the input protection as `--rs` (ohm), `--pad-side` and `--input-side` (fF) and `--diode-leakage` (nA). It prints DC gain, GBP, G_Q from (4), from the peak of (3) and from the peak of the linear channel, h1, h2, ENC with each source's share, the undershoot and the recovery time. `python3 -m meadow.benchmark` times one model load against one ngspice run a point, and `python3 -m meadow.benchmark --accuracy` holds lookups between grid points against direct simulations.
 
 ## Tools
 
@@ -69,6 +70,6 @@ The faults on the pad network and the guard-ring check wait for those parts and 
 
 ## CI
 
-`bash .ci/run` installs the Python packages it uses, runs `make test`, builds the gm/ID tables on the sizing grid, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
+`bash .ci/run` installs the Python packages it uses, runs `make test`, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
 
 A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 5 min 40 s on 2026-12-23, against the 45 min budget. The tests took 1 min 27 s of that and the sizing-grid tables about 3 min 20 s. An earlier run of the same day took 6 min 51 s, with 1 min 46 s of tests and about 4 min of tables.

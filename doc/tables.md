@@ -4,10 +4,11 @@ The tables hold the small-signal figures of nfet_g5v0d10v5 and pfet_g5v0d10v5 ov
 
 ## The sweep
 
-Each deck places every geometry of the grid as its own instance between ideal sources on gate, drain and bulk, with the source grounded and a zero-volt source in the common drain lead. The instances share the sources, so one DC sweep of VGS evaluates all of them at once. Inside the one model load the deck repeats, at −40 °C, 27 °C and 85 °C, a sweep of VGS at every VDS and VSB of the grid, and saves id, gm, gds, gmbs, cgg, cgs, cgd, cgso, cgdo, vth and vdsat of every instance (meadow/templates/tables_sweep.sp.j2).
+Each deck places every geometry of the grid as its own instance between ideal sources on gate, drain and bulk, with the source grounded and a zero-volt source in the common drain lead. The instances share the sources, so one DC sweep of VGS evaluates all of them at once. Inside the one model load the deck repeats, at −40 °C, 27 °C and 85 °C, a sweep of VGS at every VDS and VSB of the grid, and saves id, gm, gds, gmbs, cgg, cgs, cgd, cdd, cds, css, csg, cgso, cgdo, capbd, capbs, vth and vdsat of every instance (meadow/templates/tables_sweep.sp.j2).
 
 - Voltages and currents are magnitudes. A pfet's vgs is its source-gate voltage and its vsb the bulk above the source.
 - The model gives cgs and cgd as the derivative of the gate charge, with the overlap terms apart, so the tables store Cgg = cgg + cgso + cgdo, Cgs = cgso − cgs and Cgd = cgdo − cgd.
+- The rows of the drain and source charge are stored as dQ/dV with their signs, because the model's charges are not reciprocal: Cdd = cdd + cgdo + capbd, Cds = cds, Css = css + cgso + capbs and Csg = csg − cgso. The junction terms are the gate-edge sidewall that the model keeps with no drain or source area given. Cds of a long device in weak inversion is about half of its Cgg, so its drain current lags a change of its source voltage well below fT. The equation layer needs it for the Krummenacher pair (doc/equations.md).
 - From these the lookup gives gm/ID, ID/W (A/m, which equals µA/µm), gm/gds and fT = gm/(2π Cgg).
 - Noise comes from .noise on a coarser subgrid of the same bias points, in the same deck. All drains share the output, and ngspice's noise summary keeps each instance's channel noise (`id`) and flicker noise (`1overf`) apart, at 1, 10 and 100 kHz. The tables store the channel noise S_id, the flicker noise at each frequency and γ = S_id/(4kT gm). The lookup adds the flicker exponent, the flicker noise referred to the gate at 1 kHz and the flicker corner.
 
@@ -102,6 +103,7 @@ Each kind of figure in the tables is compared at one point with a second simulat
 | id | the terminal current | 1% |
 | gm, gds, gmbs | central differences of the terminal current, 5 mV steps | 2%, 5%, 5% |
 | Cgg, Cgd, Cgs | the gate current at 100 kHz with the drive on gate, drain and bulk, Cgs as Cgg − Cgd − Cgb | 2% |
+| Cdd, Cds, Css, Csg | the drain and source currents at 100 kHz with the drive on drain, source and gate, with their signs | 2% |
 | fT | the current gain at 10 MHz times 10 MHz | 5% |
 | S_id with flicker | the total output noise at 1 kHz, 100 kHz and 100 MHz | 3% |
 | S_id alone | the total output noise at 100 MHz, where flicker is about 1% of it | 3% |
@@ -121,3 +123,5 @@ All on 2026-12-23 on this project's 8-core machine.
 | `python3 -m meadow tables` (sizing grid, ten tables, 8 at a time) | 1 min 40 s |
 | `.ci/run` on a clean clone held to two cores, empty HOME; its sizing-grid tables | 5 min 40 s; about 3 min 20 s (6 min 51 s and about 4 min in an earlier run) |
 | `python3 -m meadow tables --grid full --jobs 6`, held to six cores (ten tables, 4.4 GB) | 14 min 22 s |
+
+The full grid was built before the drain and source charge rows were added to the tables, and it has not been rebuilt since. Its files are of the old format, which the lookup refuses, so `make tables` must run again before they are read.
