@@ -197,3 +197,32 @@ def test_garbled_limits_file_is_refused(tmp_path):
     path.write_text("[[corner]]\nname = 'tt'\nprocess = 'tt'\n")
     with pytest.raises(design.DesignError, match="lacks a readable"):
         predict.corners(path)
+
+
+# AGAINST THE TRANSISTORS
+def test_prediction_against_the_schematic(design_tables, root, tmp_path):
+    """The figures of the schematic at tt from ngspice beside the equation layer's, with no wiring."""
+    import jinja2
+
+    from meadow import pdk
+
+    template = jinja2.Template((root / "tests" / "cases" / "csa_small_signal.sp.j2").read_text())
+    deck = template.render(library=pdk.kit().library_path(), cells=root / "cells" / "csa.spice")
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    simulated = figures(result.stdout)
+    for name in ("height_mv", "peaking_ns", "gain_db", "noise_uv"):
+        assert name in simulated, result.stdout
+
+    printed = run("designs/csa.toml", "--tables", str(design_tables), "--schematic")
+    assert printed.returncode == 0, printed.stderr
+    predicted = figures(printed.stdout)
+    # the 1 ke- peak was 15.96 mV against 15.97 mV when this was written; (4) alone gives 11.3 mV
+    assert predicted["gain_mv_per_ke"] == pytest.approx(simulated["height_mv"], rel=0.03)
+    assert predicted["peaking_ns"] == pytest.approx(simulated["peaking_ns"], rel=0.15)
+    assert abs(predicted["dc_gain_db"] - simulated["gain_db"]) < 3
+    # the linear channel has no second pole in the gain stage and was 11% low in ENC here
+    # uV over mV per ke- is electrons
+    enc = simulated["noise_uv"] / simulated["height_mv"]
+    assert predicted["enc_e"] == pytest.approx(enc, rel=0.15)

@@ -72,4 +72,4 @@ The faults on the pad network and the guard-ring check wait for those parts and 
 
 `bash .ci/run` installs the Python packages it uses, runs `make test`, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
 
-A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 5 min 40 s on 2026-12-23, against the 45 min budget. The tests took 1 min 27 s of that and the sizing-grid tables about 3 min 20 s. An earlier run of the same day took 6 min 51 s, with 1 min 46 s of tests and about 4 min of tables.
+A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 5 min 53 s on 2026-12-23 at the commit that added the equation layer, against the 45 min budget. The tests took 1 min 32 s of that and the sizing-grid tables, which now hold the drain and source charge rows, about 3 min 30 s (from the times of the table files). Before the equation layer the same run took 5 min 40 s.

@@ -120,8 +120,8 @@ All on 2026-12-23 on this project's 8-core machine.
 
 | Run | Time |
 |---|---|
-| `python3 -m meadow tables` (sizing grid, ten tables, 8 at a time) | 1 min 40 s |
-| `.ci/run` on a clean clone held to two cores, empty HOME; its sizing-grid tables | 5 min 40 s; about 3 min 20 s (6 min 51 s and about 4 min in an earlier run) |
+| `python3 -m meadow tables` (sizing grid, ten tables, 8 at a time) | 1 min 40 s; about 2 min with the charge rows, beside other work |
+| `.ci/run` on a clean clone held to two cores, empty HOME; its sizing-grid tables | 5 min 53 s; about 3 min 30 s with the charge rows (5 min 40 s and about 3 min 20 s before them) |
 | `python3 -m meadow tables --grid full --jobs 6`, held to six cores (ten tables, 4.4 GB) | 14 min 22 s |
 
 The full grid was built before the drain and source charge rows were added to the tables, and it has not been rebuilt since. Its files are of the old format, which the lookup refuses, so `make tables` must run again before they are read.
