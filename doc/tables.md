@@ -120,7 +120,7 @@ All on 2026-12-23 on this project's 8-core machine.
 
 | Run | Time |
 |---|---|
-| `python3 -m meadow tables` (sizing grid, ten tables, 8 at a time) | 1 min 40 s; about 2 min with the charge rows, beside other work |
+| `python3 -m meadow tables` (sizing grid, ten tables, 8 at a time) | 1 min 40 s; about 1 min 30 s with the charge rows (from the times of the table files) |
 | `.ci/run` on a clean clone held to two cores, empty HOME; its sizing-grid tables | 5 min 53 s; about 3 min 30 s with the charge rows (5 min 40 s and about 3 min 20 s before them) |
 | `python3 -m meadow tables --grid full --jobs 6`, held to six cores (ten tables, 4.4 GB) | 14 min 22 s |
 
