@@ -59,6 +59,7 @@ EQUATION_FIGURES = [
     ]),
     ("NOISE AT ZERO LEAKAGE", [
         ("enc_e", "e-", "linear channel, every source, 1 Hz to 10 GHz"),
+        ("enc_15_e", "e-", "(15) integrated with F(s) of (3) over the peak of (3)"),
         ("enc_18_e", "e-", "(18)"),
         ("enc0_e", "e-", "ENC_0 of (19)"),
         ("output_noise_uv", "uV", "rms at out"),

@@ -194,6 +194,8 @@ def figures(design, nfet, pfet, corner, *, protection=Protection(), parasitics=T
         "gain_mv_per_ke": peak.value * KILO_ELECTRONS * 1e3,
         "peaking_ns": peak.time * 1e9,
         "enc_e": noise["enc_e"],
+        "enc_15_e": math.sqrt(equations.output_noise_integral(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck,
+                                                              model.cf, cd, gbp, temp)) / paper_peak.value / ELECTRON,
         "enc_18_e": equations.enc_closed(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck, model.cf, cd, gbp,
                                             temp) / ELECTRON,
         "enc0_e": math.sqrt(equations.enc0_squared(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck, model.cf,

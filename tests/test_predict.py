@@ -37,8 +37,8 @@ def printed(design_tables):
 
 def test_every_asked_figure_is_printed(printed):
     found = figures(printed)
-    for name in ("dc_gain_db", "gbp_mhz", "gain_mv_per_ke", "gain_closed_mv_per_ke", "h1", "h2", "enc_e",
-                 "undershoot_pct", "undershoot_tau_us", "recovery_us"):
+    for name in ("dc_gain_db", "gbp_mhz", "gain_mv_per_ke", "gain_closed_mv_per_ke", "gain_f3_mv_per_ke", "h1", "h2",
+                 "enc_e", "enc_15_e", "enc_18_e", "enc0_e", "undershoot_pct", "undershoot_tau_us", "recovery_us"):
         assert name in found and math.isfinite(found[name]), name
     for source in ("M4 thermal", "M4 flicker", "M5", "M10", "M1", "M3"):
         assert any(line.startswith(source + " ") and line.endswith("%") for line in printed.splitlines()), source

@@ -60,6 +60,8 @@ From `python3 -m meadow equations designs/csa.toml --corner all` on the sizing-g
 | G_Q, (4) (mV/ke-) | 8.72 | | 8.51 | | 8.37 | |
 | peaking time (ns) | 57.7 | 58.1 | 64.4 | 63.1 | 48.3 | 49.1 |
 | ENC, zero leakage (e-) | 134.4 | 137.2 | 149.9 | 154.2 | 117.7 | 121.2 |
+| ENC, (15) with M4 and M3 only, over the peak of (3) (e-) | 100.0 | | 114.5 | | 84.0 | |
+| ENC, (18) (e-) | 104.6 | | 119.5 | | 87.6 | |
 | ENC at 10 nA (e-) | 160.0 | 161 | 178.7 | 181.2 | 140.2 | 141 |
 | recovery after 10 ke- (µs) | 0.62 | 0.66 | 0.85 | 0.84 | 0.44 | 0.53 |
 | DC gain (dB) | 134.1 | 129.6 | 126.6 | 126.7 | 137.1 | 120.5 |
@@ -74,7 +76,7 @@ The GBP columns are not the same figure. The equation layer prints g_m4/(2π C_Z
 
 (4) is 14% to 31% below the peak of (3) here, because τ2/τ3 is only 4.7 to 9.7. The command says so whenever a ratio is below 10.
 
-The ENC shares at tt are M4's channel noise 36%, M1 21%, M13 12%, M3 6%, M2 6%, M10 and its mirror 11%, M4's flicker noise 3% and M5 3%. The other bias terms add 2%. The closed form (18) gives 105 e- at tt, because it leaves out every source but M4's channel noise and M3.
+The ENC shares at tt are M4's channel noise 36%, M1 21%, M13 12%, M3 6%, M2 6%, M10 and its mirror 11%, M4's flicker noise 3% and M5 3%. The other bias terms add 2%. (15) and (18) give 100 e- and 105 e- at tt, because they leave out every source but M4's channel noise and M3.
 
 We looked once at the waveform and spectrum behind these figures. On the extracted netlist at tt, the 1 ke- pulse of the linear channel lies on ngspice's transient, and its undershoot is 13% of the peak against 10% in ngspice. This undershoot comes from the tail's capacitance and the pair's charge, not from the κ_g term. The predicted output noise density is within 10% of ngspice's .noise from 1 Hz to 3 MHz and at most 12% low from 3 to 30 MHz. Above 30 MHz it is up to twice as high, because the linear channel has no second pole in the gain stage.
 
@@ -88,4 +90,4 @@ At zero leakage the predicted ENC at tt rises from 119 e- to 134 e- and 174 e- a
 - On the schematic at tt the predicted ENC is 127 e- against 143 e- from the noise bench (11% low). The spectrum there is 2% to 10% low from 10 kHz to 10 MHz and 22% to 57% low from 30 to 100 MHz, where the gain stage of the schematic peaks.
 - Noise figures are taken at the nearest point of the noise subgrid when a device's VDS or VSB lies outside it. The command prints a note for each such device (M3, M6, M13, MKL and MPN at tt).
 - The bias nodes' noise is carried to one device each, and the correlation between the outputs of one bias node is left out.
-- The large-signal slewing of the tail after a large pulse is not in the layer.
+- The large-signal slewing of the tail after a large pulse is not in the layer, and the recovery formula leaves out the tail's dynamics altogether. After extraction it gives 0.62, 0.85 and 0.44 µs against 0.66, 0.84 and 0.53 µs, but on the schematic at tt it gives 0.55 µs against the tran bench's 0.39 µs (`signoff sim signoff/csa.toml tran --corner tt --schematic`). We also tried the large-signal return down to V_S followed by the linear channel's own settling, which gave 0.30 µs on the schematic and 0.74 and 0.78 µs after extraction at tt and ff, no better overall, so it was not kept.
