@@ -226,3 +226,18 @@ def test_prediction_against_the_schematic(design_tables, root, tmp_path):
     # uV over mV per ke- is electrons
     enc = simulated["noise_uv"] / simulated["height_mv"]
     assert predicted["enc_e"] == pytest.approx(enc, rel=0.15)
+
+
+def test_unknown_or_unreadable_mim_corner_is_refused(tmp_path, monkeypatch):
+    from meadow import pdk
+
+    with pytest.raises(pdk.KitError, match="no passives corner 'odd'"):
+        pdk.kit().mim("odd")
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "parameters_cap_high.spice").write_text(".param sw_cap_mim_ca = 2.23e-15\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(pdk.KitError, match="no readable sw_cap_mim_ca"):
+        pdk.kit().mim("high")
+    with pytest.raises(pdk.KitError, match="are missing"):
+        pdk.kit().mim("low")
