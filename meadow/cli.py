@@ -118,7 +118,7 @@ def equations_command(arguments):
                 print(f"{key} = {figures[key]:.4g}" + (f" {unit}" if unit else "") + f"  ({meaning})")
             if title == "CHARGE SENSITIVITY":
                 order = result["hierarchy"]
-                held = order["tau1_tau2"] >= 10 and order["tau2_tau3"] >= 10
+                held = order[order["least"]] >= 10
                 print(f"(4) against the peak of (3): {order['error'] * 100:+.1f}%, tau1/tau2 = {order['tau1_tau2']:.3g}, "
                       f"tau2/tau3 = {order['tau2_tau3']:.3g}"
                       + ("" if held else "; tau1 >> tau2 >> tau3 does not hold (a ratio below 10)"))

@@ -198,7 +198,7 @@ def impulse_peak(a, start, output):
     if index == 0 or index == len(values) - 1:
         raise EquationError("the impulse response has no peak inside the time span")
     left, right = times[index - 1], times[index + 1]
-    base = _state_at(a, start, left)
+    base = expm(a * left) @ np.asarray(start, dtype=float)
 
     def value(t):
         return float(output @ (expm(a * (t - left)) @ base))
@@ -214,10 +214,6 @@ def impulse_peak(a, start, output):
             high = two
     time = (low + high) / 2
     return Peak(value(time), time)
-
-
-def _state_at(a, start, time):
-    return expm(a * time) @ np.asarray(start, dtype=float)
 
 
 # NOISE, (13) TO (19)
@@ -604,10 +600,10 @@ class Channel:
         return {source.name: self.gain(frequencies, source) * source.density(frequencies)
                 for source in self.sources()}
 
-    def enc(self, low=1.0, high=1e10, per_decade=100):
-        """ENC in electrons, with each source's share of ENC^2 and G_Q from the peak."""
+    def enc(self, low=1.0, high=1e10, per_decade=100, peak=None):
+        """ENC in electrons, with each source's share of ENC^2 and G_Q from the peak (found here unless given)."""
         noise = self.output_noise(low, high, per_decade)
-        gq = self.peak().value
+        gq = (peak or self.peak()).value
         total = sum(noise.values())
         if total <= 0:
             raise EquationError("the channel has no noise source")

@@ -42,8 +42,8 @@ class Device:
         return self.vds - self.vdsat
 
     def thermal(self, temp):
-        """Drain current density of the channel noise, A^2/Hz."""
-        return 4 * equations.BOLTZMANN * temp * self.gamma * self.gm
+        """Drain current density of the channel noise, A^2/Hz, as (14)."""
+        return equations.parallel_density(self.gm, self.gamma, temp)
 
     def flicker_1k(self):
         """Drain current density of the flicker noise at 1 kHz, A^2/Hz."""
@@ -62,6 +62,18 @@ def _widths(table, width):
     low, high = widths[upper - 1], widths[upper]
     weight = math.log(width / low) / math.log(high / low)
     return [(low, 1.0 - weight), (high, weight)]
+
+
+def unit_points(table, transistor, current, *, vds, vsb, temp):
+    """The lookup of one unit of a design transistor at each tabulated width that it blends, with the weight
+    and the width ratio; a unit carries current/fingers, or stack times current in a series stack."""
+    unit_current = current / transistor.fingers * transistor.stack
+    points = []
+    for width, weight in _widths(table, transistor.w):
+        scale = transistor.w / width
+        point = table.at_current(unit_current / scale, width=width, length=transistor.l, vds=vds, vsb=vsb, temp=temp)
+        points.append((weight, width, scale, point))
+    return points
 
 
 def _clamp(value, axis, what, notes):
@@ -85,13 +97,9 @@ def evaluate(table, transistor, current, *, vds, vsb, temp):
     if vds <= 0:
         raise TableError(f"{transistor.name}: VDS = {vds:.3f} V, the device is not biased")
     fingers, stack = transistor.fingers, transistor.stack
-    unit_current = current / fingers * stack
     notes = []
     blends = []
-    for width, weight in _widths(table, transistor.w):
-        scale = transistor.w / width
-        point = table.at_current(unit_current / scale, width=width, length=transistor.l, vds=vds, vsb=vsb,
-                                 temp=temp)
+    for weight, width, scale, point in unit_points(table, transistor, current, vds=vds, vsb=vsb, temp=temp):
         noise_vds = _clamp(vds, table.axes["noise_vds"], "VDS", notes)
         noise_vsb = _clamp(vsb, table.axes["noise_vsb"], "VSB", notes)
         noise = table.noise_at(width=width, length=transistor.l, vgs=point["vgs"], vds=noise_vds, vsb=noise_vsb,
@@ -148,13 +156,8 @@ def solve(design, nfet, pfet, *, vdd, temp, corner="", iterations=6):
 
     def vgs(name, vds, vsb=0.0):
         transistor = devices[name]
-        current = currents[name] / transistor.fingers * transistor.stack
-        best = None
-        for width, weight in _widths(tables[transistor.kind], transistor.w):
-            point = tables[transistor.kind].at_current(current * width / transistor.w, width=width,
-                                                       length=transistor.l, vds=vds, vsb=vsb, temp=temp)
-            best = point["vgs"] if best is None else (1 - weight) * best + weight * point["vgs"]
-        return best
+        points = unit_points(tables[transistor.kind], transistor, currents[name], vds=vds, vsb=vsb, temp=temp)
+        return sum(weight * point["vgs"] for weight, _, _, point in points)
 
     nodes = {"vdd": vdd, "fold": vdd - 1.1, "gp": vdd - 2.0, "in": 0.8, "vref": 1.0, "nc": 0.8, "gn": 1.6,
              "tail": 0.3, "nk": vdd - 1.3}

@@ -73,26 +73,19 @@ def channel(design, point, corner, *, protection=Protection(), parasitics=True, 
     tail = m1.css + m2.css + devices["m13"].cdd + extra.get("tail", 0.0)
 
     gm4 = m4.gm
-
-    def gate(device):
-        return dict(white=device.thermal(temp) / gm4 ** 2, flicker=device.flicker_1k() / gm4 ** 2,
-                    exponent=device.flicker_exponent)
-
-    def drain(device):
-        return dict(white=device.thermal(temp), flicker=device.flicker_1k(), exponent=device.flicker_exponent)
-
+    gate = (("gate", 1.0),)
     noise = [
-        equations.Noise("M4 thermal", (("gate", 1.0),), white=m4.thermal(temp) / gm4 ** 2),
-        equations.Noise("M4 flicker", (("gate", 1.0),), flicker=m4.flicker_vg2_1k, exponent=m4.flicker_exponent),
-        equations.Noise("M5", (("gate", 1.0),), **gate(devices["m5"])),
-        equations.Noise("M10", (("gate", 1.0),), **gate(devices["m10"])),
-        equations.Noise("M3", (("in", 1.0),), **drain(m3)),
-        equations.Noise("M1", (("in", -1.0), ("tail", 1.0)), **drain(m1)),
-        equations.Noise("M13", (("tail", -1.0),), **drain(devices["m13"])),
-        equations.Noise("M2", (("k", -1.0), ("tail", 1.0)), **drain(m2)),
-        equations.Noise("M14", (("k", 1.0),), **drain(devices["m14"])),
+        equations.Noise("M4 thermal", gate, white=equations.series_density(gm4, m4.gamma, temp)),
+        equations.Noise("M4 flicker", gate, flicker=m4.flicker_vg2_1k, exponent=m4.flicker_exponent),
+        device_noise("M5", devices["m5"], temp, gate, gm_input=gm4),
+        device_noise("M10", devices["m10"], temp, gate, gm_input=gm4),
+        device_noise("M3", m3, temp, (("in", 1.0),)),
+        device_noise("M1", m1, temp, (("in", -1.0), ("tail", 1.0))),
+        device_noise("M13", devices["m13"], temp, (("tail", -1.0),)),
+        device_noise("M2", m2, temp, (("k", -1.0), ("tail", 1.0))),
+        device_noise("M14", devices["m14"], temp, (("k", 1.0),)),
     ]
-    noise += mirror_noise(design, devices, temp, corner, m3)
+    noise += mirror_noise(design, devices, temp, corner)
     if protection.diode_leakage > 0:
         noise.append(equations.Noise("diode leakage", (("in", 1.0),),
                                      white=equations.shot_density(protection.diode_leakage)))
@@ -105,7 +98,17 @@ def channel(design, point, corner, *, protection=Protection(), parasitics=True, 
                              c_tail_out=-m2.csg, c_in_tail=m1.cds, c_k_tail=m2.cds, temp=temp, noise=tuple(noise))
 
 
-def mirror_noise(design, devices, temp, corner, m3):
+def device_noise(label, device, temp, nodes, *, gain=1.0, corner=0.0, gm_input=None):
+    """A device's drain noise, channel and flicker, times a current gain, at the given nodes; referred to
+    the gate of the input device when its gm is given."""
+    white, flicker = gain ** 2 * device.thermal(temp), gain ** 2 * device.flicker_1k()
+    if gm_input is not None:
+        white, flicker = equations.referred_density(gm_input, white), equations.referred_density(gm_input, flicker)
+    return equations.Noise(label, nodes, white=white, flicker=flicker, exponent=device.flicker_exponent,
+                           corner=corner)
+
+
+def mirror_noise(design, devices, temp, corner):
     """Noise of the bias diodes and their legs, carried to the devices that they bias.
 
     Each bias node is the diode's 1/gm with the gate capacitance on the node (and the filter capacitor where
@@ -118,12 +121,6 @@ def mirror_noise(design, devices, temp, corner, m3):
     def corner_of(diode, capacitance):
         return devices[diode].gm / (2 * math.pi * capacitance)
 
-    def term(label, source, ratio, nodes, scale=1.0, corner=0.0):
-        device = devices[source]
-        gain = (ratio * scale) ** 2
-        return equations.Noise(label, nodes, white=gain * device.thermal(temp), flicker=gain * device.flicker_1k(),
-                               exponent=device.flicker_exponent, corner=corner)
-
     gm4 = devices["m4"].gm
     gate = (("gate", 1.0),)
     ibias = corner_of("mpb", gates("mpb", "mpn", "m5", "m12", "mpr"))
@@ -132,16 +129,19 @@ def mirror_noise(design, devices, temp, corner, m3):
     ikrum = corner_of("mkp", gates("mkp", "mkl", "m14"))
     vref = corner_of("mr", gates("mr", "m1") + design.capacitors["cref"].farads(corner.passives))
     m5, m10, m13, m14, m1 = (devices[name] for name in ("m5", "m10", "m13", "m14", "m1"))
+    def term(label, source, ratio, nodes, corner, **referred):
+        return device_noise(label, devices[source], temp, nodes, gain=ratio, corner=corner, **referred)
+
     return [
-        term("MPB to M5", "mpb", m5.gm / devices["mpb"].gm, gate, 1 / gm4, ibias),
-        term("MNB to M10", "mnb", m10.gm / devices["mnb"].gm, gate, 1 / gm4, nbias),
-        term("MPN to M10", "mpn", m10.gm / devices["mnb"].gm, gate, 1 / gm4, nbias),
-        term("MKD to M13", "mkd", m13.gm / devices["mkd"].gm, (("tail", -1.0),), 1.0, kbias),
-        term("MKL to M13", "mkl", m13.gm / devices["mkd"].gm, (("tail", -1.0),), 1.0, kbias),
-        term("MKP to M14", "mkp", m14.gm / devices["mkp"].gm, (("k", 1.0),), 1.0, ikrum),
+        term("MPB to M5", "mpb", m5.gm / devices["mpb"].gm, gate, ibias, gm_input=gm4),
+        term("MNB to M10", "mnb", m10.gm / devices["mnb"].gm, gate, nbias, gm_input=gm4),
+        term("MPN to M10", "mpn", m10.gm / devices["mnb"].gm, gate, nbias, gm_input=gm4),
+        term("MKD to M13", "mkd", m13.gm / devices["mkd"].gm, (("tail", -1.0),), kbias),
+        term("MKL to M13", "mkl", m13.gm / devices["mkd"].gm, (("tail", -1.0),), kbias),
+        term("MKP to M14", "mkp", m14.gm / devices["mkp"].gm, (("k", 1.0),), ikrum),
         # V_REF moves M1's gate, which steers gm1 v of current from the input into the tail
-        term("MR to V_REF", "mr", m1.gm / devices["mr"].gm, (("in", -1.0), ("tail", 1.0)), 1.0, vref),
-        term("MPR to V_REF", "mpr", m1.gm / devices["mr"].gm, (("in", -1.0), ("tail", 1.0)), 1.0, vref),
+        term("MR to V_REF", "mr", m1.gm / devices["mr"].gm, (("in", -1.0), ("tail", 1.0)), vref),
+        term("MPR to V_REF", "mpr", m1.gm / devices["mr"].gm, (("in", -1.0), ("tail", 1.0)), vref),
     ]
 
 
@@ -170,8 +170,8 @@ def figures(design, nfet, pfet, corner, *, protection=Protection(), parasitics=T
     gbp = equations.gain_bandwidth_from_gm(gm4, model.cz)
     tau1, tau2, tau3 = equations.time_constants(gmn, gmp, model.ck, model.cf, cd, gbp)
     peak = model.peak()
-    paper_peak = equations.transfer_peak(gmn, gmp, model.ck, model.cf, cd, gbp)
-    noise = model.enc()
+    order = equations.hierarchy(gmn, gmp, model.ck, model.cf, cd, gbp)
+    noise = model.enc(peak=peak)
     result = {
         "dc_gain_db": equations.decibels(model.a0),
         "gbp_mhz": gbp / 1e6,
@@ -188,14 +188,13 @@ def figures(design, nfet, pfet, corner, *, protection=Protection(), parasitics=T
         "x": equations.h1_argument(gmn, model.cf, cd, gbp),
         "h1": equations.h1(gmn, model.cf, cd, gbp),
         "h2": equations.h2(gmn, gmp, model.cf, model.ck),
-        "gain_closed_mv_per_ke": equations.charge_sensitivity(gmn, gmp, model.ck, model.cf, cd, gbp)
-        * KILO_ELECTRONS * 1e3,
-        "gain_f3_mv_per_ke": paper_peak.value * KILO_ELECTRONS * 1e3,
+        "gain_closed_mv_per_ke": order["closed"] * KILO_ELECTRONS * 1e3,
+        "gain_f3_mv_per_ke": order["exact"] * KILO_ELECTRONS * 1e3,
         "gain_mv_per_ke": peak.value * KILO_ELECTRONS * 1e3,
         "peaking_ns": peak.time * 1e9,
         "enc_e": noise["enc_e"],
         "enc_15_e": math.sqrt(equations.output_noise_integral(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck,
-                                                              model.cf, cd, gbp, temp)) / paper_peak.value / ELECTRON,
+                                                              model.cf, cd, gbp, temp)) / order["exact"] / ELECTRON,
         "enc_18_e": equations.enc_closed(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck, model.cf, cd, gbp,
                                             temp) / ELECTRON,
         "enc0_e": math.sqrt(equations.enc0_squared(gm4, d["m4"].gamma, gmn, gmp, d["m3"].gamma, model.ck, model.cf,
@@ -213,12 +212,10 @@ def figures(design, nfet, pfet, corner, *, protection=Protection(), parasitics=T
         "slope_pfet": equations.slope_factor(_weak(pfet, design.devices["m3"], d["m3"], point.temp), temp),
         "idd_ua": budget.supply_current(design) * 1e6,
     }
-    leaky = _leaky(design, point, corner, nfet, pfet, protection, parasitics)
+    leaky = _leaky(design, point, corner, pfet, protection, parasitics)
     result["enc_leak_e"] = leaky.enc()["enc_e"]
     return {"figures": result, "terms_e": noise["terms_e"], "shares": noise["shares"], "operating": point,
-            "channel": model, "charge": charge,
-            "hierarchy": {"tau1_tau2": tau1 / tau2, "tau2_tau3": tau2 / tau3,
-                          "error": result["gain_closed_mv_per_ke"] / result["gain_f3_mv_per_ke"] - 1}}
+            "channel": model, "charge": charge, "hierarchy": order}
 
 
 def _weak(table, transistor, device, temp):
@@ -226,7 +223,7 @@ def _weak(table, transistor, device, temp):
                                           vds=device.vds, vsb=device.vsb, temp=temp)
 
 
-def _leaky(design, point, corner, nfet, pfet, protection, parasitics):
+def _leaky(design, point, corner, pfet, protection, parasitics):
     """The channel with the detector's leakage drawn through M3 and its shot noise added."""
     transistor = design.devices["m3"]
     m3 = point.devices["m3"]
