@@ -107,32 +107,130 @@ def middlebrook(voltage_run, current_run):
     return (forward * reverse - 1) / (forward + reverse + 2)
 
 
-def phase_margin(points):
-    """Least phase margin over every unity crossing of |T|, from (frequency, T) pairs in rising frequency.
-
-    T is positive and real for negative feedback, so the margin at a crossing is 180 degrees less
-    the magnitude of the phase, wrapped into (-180, 180].
-    """
+def unwrapped_phase(points):
+    """Phase of T in degrees at each point, continuous from the lowest frequency, which is read in (-180, 180]."""
     if len(points) < 2:
         raise LoopError("too few frequency points")
-    if abs(points[0][1]) <= 1:
-        raise LoopError(f"loop gain at {points[0][0]:g} Hz is {abs(points[0][1]):.3g}, below unity")
+    for index, (frequency, gain) in enumerate(points):
+        if not (math.isfinite(frequency) and cmath.isfinite(gain)) or gain == 0:
+            raise LoopError(f"loop gain at point {index} is not usable: {frequency:g} Hz, {gain}")
+        if index and frequency <= points[index - 1][0]:
+            raise LoopError(f"frequencies do not rise at point {index}: {frequency:g} Hz")
 
-    margins = []
+    phases = [math.degrees(cmath.phase(points[0][1]))]
+    for (_, before), (_, after) in zip(points, points[1:]):
+        phases.append(phases[-1] + math.degrees(cmath.phase(after / before)))
+    return phases
+
+
+def _log_between(low, high, weight):
+    return math.exp(math.log(low) + weight * (math.log(high) - math.log(low)))
+
+
+def unity_crossings(points, phases):
+    """(frequency, unwrapped phase) at every crossing of |T| through one."""
+    crossings = []
     for index in range(1, len(points)):
         (f0, t0), (f1, t1) = points[index - 1], points[index]
         m0, m1 = abs(t0), abs(t1)
         if (m0 - 1) * (m1 - 1) > 0 or m0 == m1:
             continue
         weight = math.log(m0) / (math.log(m0) - math.log(m1))
-        frequency = math.exp(math.log(f0) + weight * (math.log(f1) - math.log(f0)))
-        step = math.degrees(cmath.phase(t1 / t0))
-        phase = math.degrees(cmath.phase(t0)) + weight * step
-        phase = (phase + 180) % 360 - 180
-        margins.append((180 - abs(phase), frequency))
-    if not margins:
+        phase = phases[index - 1] + weight * (phases[index] - phases[index - 1])
+        crossings.append((_log_between(f0, f1, weight), phase))
+    return crossings
+
+
+def margin_at(phase):
+    """Phase margin in degrees for an unwrapped phase at a unity crossing.
+
+    A phase that has fallen past -180 gives a negative margin, however many turns it has made. A phase
+    at or above +180 can only have risen through that line, which needs right-half-plane poles in the
+    opened loop, and a margin from the loop gain alone cannot decide such a loop, so it is refused.
+    """
+    if phase >= 180:
+        raise LoopError(f"the loop phase has risen to {phase:.1f} degrees at the crossover, which the margin "
+                        "cannot judge without the opened loop's right-half-plane poles")
+    return 180 + phase
+
+
+def phase_margin(points):
+    """Least phase margin over every unity crossing of |T|, from (frequency, T) pairs in rising frequency.
+
+    T is positive and real for negative feedback. The phase is unwrapped from the lowest frequency,
+    so a loop whose phase falls below -180 only at frequencies where |T| exceeds one, and recovers
+    before the crossover, is judged by its crossover.
+    """
+    phases = unwrapped_phase(points)
+    if abs(points[0][1]) <= 1:
+        raise LoopError(f"loop gain at {points[0][0]:g} Hz is {abs(points[0][1]):.3g}, below unity")
+
+    crossings = unity_crossings(points, phases)
+    if not crossings:
         raise LoopError("loop gain never crosses unity")
-    return min(margins)
+    return min((margin_at(phase), frequency) for frequency, phase in crossings)
+
+
+def low_gain_margin(points):
+    """Least |T| in dB where the unwrapped phase passes an odd multiple of 180 degrees with |T| above one.
+
+    Those passages lie below the crossover, so the figure is the gain reduction that would leave the
+    loop unstable. None when the phase passes no such line there.
+    """
+    phases = unwrapped_phase(points)
+    passages = []
+    for index in range(1, len(points)):
+        (f0, t0), (f1, t1) = points[index - 1], points[index]
+        p0, p1 = phases[index - 1], phases[index]
+        low, high = min(p0, p1), max(p0, p1)
+
+        # each line counts once, on the step whose upper phase reaches it
+        line = 180 + 360 * (math.floor((low - 180) / 360) + 1)
+        while line <= high:
+            weight = (line - p0) / (p1 - p0)
+            magnitude = _log_between(abs(t0), abs(t1), weight)
+            if magnitude > 1:
+                passages.append((20 * math.log10(magnitude), _log_between(f0, f1, weight)))
+            line += 360
+    return min(passages) if passages else None
+
+
+def read_points(text):
+    """(frequency, T) pairs from the wrdata file of the loop deck."""
+    points = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+
+        # wrdata repeats the frequency ahead of the real and imaginary parts of each vector
+        if len(words) != 9:
+            raise LoopError(f"unreadable line in loop.txt: {line}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise LoopError(f"unreadable line in loop.txt: {line}") from None
+        v_drive = complex(values[1], values[2])
+        v_load = complex(values[4], values[5])
+        i_probe = -complex(values[7], values[8])
+        points.append((values[0], middlebrook((v_drive, v_load), i_probe)))
+    return points
+
+
+def figures(points, drivers):
+    """Lines that the loop bench prints, each figure as "name = number".
+
+    When the phase passes no odd multiple of 180 degrees where |T| exceeds one, low_gain_margin_db and
+    low_gain_margin_mhz are left out and a plain line without "=" says so, because no value would be true.
+    """
+    margin, crossing = phase_margin(points)
+    lines = [f"drivers = {drivers}", f"pm_deg = {margin:.3f}", f"fc_mhz = {crossing / 1e6:.4f}"]
+    low = low_gain_margin(points)
+    if low is None:
+        lines.append("loop: the phase passes no odd multiple of 180 degrees below the crossover")
+    else:
+        lines += [f"low_gain_margin_db = {low[0]:.2f}", f"low_gain_margin_mhz = {low[1] / 1e6:.4f}"]
+    return lines
 
 
 DECK = """\
@@ -178,23 +276,12 @@ def run(environment=os.environ):
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise LoopError(f"ngspice failed on {folder / 'loop.sp'}; see {folder / 'loop.log'}")
 
-    points = []
-    for line in (folder / "loop.txt").read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        # wrdata repeats the frequency ahead of the real and imaginary parts of each vector
-        if len(words) != 9:
-            raise LoopError(f"unreadable line in loop.txt: {line}")
-        values = [float(word) for word in words]
-        v_drive = complex(values[1], values[2])
-        v_load = complex(values[4], values[5])
-        i_probe = -complex(values[7], values[8])
-        points.append((values[0], middlebrook((v_drive, v_load), i_probe)))
-    margin, crossing = phase_margin(points)
-    print(f"drivers = {drivers}")
-    print(f"pm_deg = {margin:.3f}")
-    print(f"fc_mhz = {crossing / 1e6:.4f}")
+    try:
+        points = read_points((folder / "loop.txt").read_text())
+    except FileNotFoundError:
+        raise LoopError(f"ngspice wrote no {folder / 'loop.txt'}; see {folder / 'loop.log'}") from None
+    for line in figures(points, drivers):
+        print(line)
 
 
 def main():
