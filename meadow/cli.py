@@ -7,7 +7,17 @@ from meadow import design as designs
 from meadow import equations, netlist, pdk, tables
 
 
+def output_file(path, what):
+    path = Path(path)
+    if path.is_dir():
+        raise designs.DesignError(f"{path}: is a directory, not a file for the {what}")
+    if path.parent.exists() and not path.parent.is_dir():
+        raise designs.DesignError(f"{path}: {path.parent} is a file, not a directory")
+    return path
+
+
 def netlist_command(arguments):
+    output_file(arguments.output, "netlist")
     design = designs.load(arguments.design)
     path = netlist.write(design, arguments.output, f"python3 -m meadow netlist {arguments.design} -o {arguments.output}")
     print(f"wrote {path}")
@@ -16,6 +26,8 @@ def netlist_command(arguments):
 def layout_command(arguments):
     from meadow import layout
 
+    output_file(arguments.tcl, "Magic Tcl")
+    output_file(arguments.gds, "GDS")
     design = designs.load(arguments.design)
     tcl = layout.write_tcl(design, arguments.tcl, arguments.gds)
     print(f"wrote {tcl}")
@@ -72,6 +84,8 @@ EQUATION_FIGURES = [
     ("BASELINE", [
         ("kappa_g", "", "gm_p / gm_n"),
         ("undershoot_pct", "%", "2 kappa_g C_F / C_K"),
+        ("undershoot_channel_pct", "%", "after 1 ke-, linear channel with the tail C_T"),
+        ("ct_ff", "fF", "C_T, pair sources, tail sink's drain and wiring"),
         ("undershoot_tau_us", "us", "C_K / gm_p"),
         ("recovery_us", "us", "after 10 ke-, last exit from +-1% of the height"),
         ("linear_limit_e", "e-", "3 v_T C_F, above which the pair saturates"),
@@ -144,6 +158,8 @@ def tables_command(arguments):
     if jobs < 1:
         raise tables.TableError("--jobs must be at least 1")
     output = Path(arguments.output)
+    if output.exists() and not output.is_dir():
+        raise tables.TableError(f"{output}: is a file, not a directory for the tables")
     tasks = [(device, corner) for device in devices for corner in corners]
     count = len(grid.geometries())
     lock = threading.Lock()
@@ -221,5 +237,10 @@ def main(argv=None):
         arguments.run(arguments)
     except (designs.DesignError, pdk.KitError, tables.TableError, equations.EquationError) as error:
         print(f"meadow: {error}", file=sys.stderr)
+        return 2
+    # unreadable or unwritable paths
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"meadow: {where}{error.strerror or error}", file=sys.stderr)
         return 2
     return 0

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -10,6 +11,7 @@ class DesignError(Exception):
 
 
 KINDS = {"nfet", "pfet"}
+GRID_NM = 10  # drawing grid of the kit's Magic device generators
 
 
 @dataclasses.dataclass(frozen=True)
@@ -65,15 +67,32 @@ class Design:
     parasitics: dict = dataclasses.field(default_factory=dict)
 
 
+def nanometres(value, what, error=DesignError):
+    scaled = round(value * 1000)
+    if abs(scaled - value * 1000) > 1e-6 or scaled % GRID_NM:
+        raise error(f"{what} = {value} um is not on the {GRID_NM} nm grid that the generators need")
+    return scaled
+
+
 def _number(table, key, where, low, high=None):
     if key not in table:
         raise DesignError(f"{where}: '{key}' is missing")
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    # Refuse nan and inf first, because TOML reads both as floats and nan
+    # fails both comparisons of the range check.
+    if not math.isfinite(value):
+        raise DesignError(f"{where}: '{key}' = {value} is not a finite number")
     if value < low or (high is not None and value > high):
         raise DesignError(f"{where}: '{key}' = {value} is outside {low} to {high}")
     return float(value)
+
+
+def _size(table, key, where, low, high):
+    value = _number(table, key, where, low, high)
+    nanometres(value, f"{where}: '{key}'")
+    return value
 
 
 def _count(table, key, where):
@@ -98,7 +117,7 @@ def _transistor(name, table):
     if fingers > 1 and stack > 1:
         raise DesignError(f"{where}: give either fingers or stack, not both")
     # thick-oxide limits of the kit's model bins
-    return Transistor(name, kind, _number(table, "w", where, 0.42, 100.0), _number(table, "l", where, 0.5, 20.0),
+    return Transistor(name, kind, _size(table, "w", where, 0.42, 100.0), _size(table, "l", where, 0.5, 20.0),
                       fingers, stack, str(table.get("role", "")))
 
 
@@ -109,7 +128,7 @@ def _capacitor(name, table):
     unknown = set(table) - {"w", "l", "fingers", "role"}
     if unknown:
         raise DesignError(f"{where}: unknown keys {sorted(unknown)}")
-    return Capacitor(name, _number(table, "w", where, 2.0, 30.0), _number(table, "l", where, 2.0, 30.0),
+    return Capacitor(name, _size(table, "w", where, 2.0, 30.0), _size(table, "l", where, 2.0, 30.0),
                      _count(table, "fingers", where), str(table.get("role", "")))
 
 
@@ -118,22 +137,40 @@ REQUIRED_DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10",
 REQUIRED_CAPACITORS = ["cf", "ck", "ctail", "cref"]
 # nodes of the schematic that a parasitic allowance may name, and cf for the coupling across C_F
 PARASITIC_NODES = ["in", "out", "fold", "tail", "nk", "cf"]
+TABLES = ["design", "device", "capacitor", "parasitics"]
+DESIGN_KEYS = ["cell", "cdet_ff", "ibias_na", "ikrum_na"]
 
 
 def load(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise DesignError(f"{path}: no such design file") from None
+    except IsADirectoryError:
+        raise DesignError(f"{path}: is a directory, not a design file") from None
+    except UnicodeDecodeError as error:
+        raise DesignError(f"{path}: not UTF-8 text (byte {error.object[error.start]:#04x} at offset {error.start})") from None
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
+    # TABLES AND KEYS
+    unknown = sorted(set(data) - set(TABLES))
+    if unknown:
+        raise DesignError(f"{path}: unknown tables or keys {unknown} (known: {', '.join(TABLES)})")
+    for name, table in data.items():
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: '{name}' must be the table [{name}], not {table!r}")
     top = data.get("design")
-    if not isinstance(top, dict):
+    if top is None:
         raise DesignError(f"{path}: the [design] table is missing")
+    unknown = sorted(set(top) - set(DESIGN_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: [design] has unknown keys {unknown} (known: {', '.join(DESIGN_KEYS)})")
     cell = top.get("cell")
     if not isinstance(cell, str) or not cell.isidentifier():
         raise DesignError(f"{path}: [design] 'cell' must be a plain name, not {cell!r}")
@@ -149,8 +186,6 @@ def load(path):
         raise DesignError(f"{path}: devices that the schematic has no place for: {', '.join(extra)}")
 
     parasitics = data.get("parasitics", {})
-    if not isinstance(parasitics, dict):
-        raise DesignError(f"{path}: [parasitics] must be a table")
     unknown = sorted(set(parasitics) - set(PARASITIC_NODES))
     if unknown:
         raise DesignError(f"{path}: [parasitics] names nodes that the schematic does not have: {', '.join(unknown)}")

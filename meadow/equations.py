@@ -329,6 +329,18 @@ def undershoot(gmn, gmp, cf, ck):
     return 2 * kappa(gmn, gmp) * number("C_F", cf) / number("C_K", ck)
 
 
+def pulse_undershoot(times, output):
+    """Largest fall below the baseline after the peak, as a fraction of the peak, for a pulse from zero."""
+    values = np.asarray(output, dtype=float)
+    if len(times) != len(values) or len(values) < 3 or not np.all(np.isfinite(values)):
+        raise EquationError("the pulse needs three or more finite points, one a time")
+    top = int(np.argmax(values))
+    height = values[top]
+    if height <= 0 or top == len(values) - 1:
+        raise EquationError("the pulse has no peak to measure an undershoot from")
+    return max(0.0, -float(values[top:].min()) / height)
+
+
 def undershoot_time_constant(ck, gmp):
     return number("C_K", ck) / number("gm_p", gmp)
 

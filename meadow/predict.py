@@ -26,13 +26,20 @@ def corners(path="signoff/csa.limits.toml"):
     """The specification's corners with their test conditions."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise DesignError(f"{path}: no such limits file") from None
+    except IsADirectoryError:
+        raise DesignError(f"{path}: is a directory, not a limits file") from None
+    except UnicodeDecodeError as error:
+        raise DesignError(f"{path}: not UTF-8 text (byte {error.start})") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise DesignError(f"{path}: 'corner' must be a list of [[corner]] tables")
     found = {}
-    for entry in data.get("corner", []):
+    for entry in entries:
         where = f"{path}: corner {entry.get('name')!r}"
         try:
             params = entry["params"]
@@ -203,6 +210,8 @@ def figures(design, nfet, pfet, corner, *, protection=Protection(), parasitics=T
         "kappa_g": equations.kappa(gmn, gmp),
         "undershoot_pct": equations.undershoot(gmn, gmp, model.cf, model.ck) * 100,
         "undershoot_tau_us": equations.undershoot_time_constant(model.ck, gmp) * 1e6,
+        "undershoot_channel_pct": equations.pulse_undershoot(*model.pulse()) * 100,
+        "ct_ff": model.ct * 1e15,
         "recovery_us": equations.recovery_time(charge * peak.value, d["m13"].current, gmn, gmp, model.cf,
                                                model.ck, peak.time) * 1e6,
         "linear_limit_e": equations.linear_limit(model.cf, temp) / ELECTRON,

@@ -241,3 +241,14 @@ def test_unknown_or_unreadable_mim_corner_is_refused(tmp_path, monkeypatch):
         pdk.kit().mim("high")
     with pytest.raises(pdk.KitError, match="are missing"):
         pdk.kit().mim("low")
+
+
+@pytest.mark.parametrize("content, text", [
+    (b"kind = \"analog\"\n# \xff\n", "not UTF-8"),
+    (b"corner = 3\n", "list of [[corner]] tables"),
+    (b"[[corner]]\nname = \"tt\"\n", "lacks a readable"),
+])
+def test_unreadable_limits_are_refused(tmp_path, design_tables, content, text):
+    path = tmp_path / "limits.toml"
+    path.write_bytes(content)
+    refused(run("designs/csa.toml", "--tables", str(design_tables), "--limits", str(path)), text)
