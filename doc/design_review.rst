@@ -5,7 +5,8 @@ The plan of the channel (the architecture) was reviewed before any design
 work. Each case was worked step by step with the kit's models and hand
 calculation, and every fault below is shown with the case that makes it fail.
 Rows R1 to R12 come from that review. Rows S1 to S3 come from a second review
-of the plan, whose cases came as estimates with no simulation.
+of the plan, whose cases came as estimates with no simulation. Row N4 comes
+from a second simulation of the first cut's extracted netlist.
 
 The last column gives the state of the first cut of the CSA. A row marked
 planned has had nothing run for it yet, and the step that will cover it is
@@ -133,16 +134,15 @@ named.
      - Partly. C_K is 1.47 pF of MIM (two cap_mim_m3_1 of 19 µm × 19 µm).
        M3 is a series stack of four pfet_g5v0d10v5 of 0.42 µm × 20 µm (20 µm
        is the longest L of the model). With I_K = 20 nA this gives κ_g of
-       about 0.28 at tt, not the 0.15 asked for. The undershoot is then
-       about 0.35%, inside the 0.5% budget. The tran bench runs each charge
-       in a separate run from a settled baseline and prints
-       tran.recovery_us, 0.53 to 0.84 µs on the extracted netlist, so the
-       stretch row recovery is met. The equation layer predicts κ_g of
-       0.30 to 0.32 and a κ_g term of 0.37% to 0.45%. Its linear channel
-       also shows that after extraction the undershoot after 1 ke- is set
-       by the tail's capacitance and the pair's charge (13% of the peak
-       predicted, 10% in ngspice at tt), not by the κ_g term
-       (doc/equations.md).
+       about 0.28 at tt, not the 0.15 asked for. The κ_g term is then
+       0.36% to 0.43%. On the first cut's extracted netlist the undershoot
+       was set by the tail's capacitance instead (row N4), at 5.5% to 17%
+       after 1 ke-. With the tail repaired, the tran bench prints
+       tran.undershoot_pct of 0.43% to 0.47% at tt, ss and ff on the
+       extracted netlist, which is the κ_g term, and the own row undershoot
+       holds it at 1%. Each charge runs from a settled baseline, and
+       tran.recovery_us is 0.23 to 0.61 µs, so the stretch row recovery is
+       met.
    * - R7
      - With the linear model at ss, I_K = 12.5 nA recovers in 1140 ns and
        I_K = 20 nA gives 11.65 mV/ke-. Recovery and sensitivity together
@@ -284,3 +284,29 @@ named.
        extracted CSA (236 kΩ at 1 MHz at tt, 307 kΩ at ss). The xtalk bench
        is planned (step: mux4), and the rule stands in the reason of the
        pending row mux4:spec:isolation_function.
+   * - N4
+     - On the first cut's extracted netlist at tt the output undershot by
+       10% of the peak after 1 ke- and 22% after 10 ke- (0.44% and 2.2% on
+       the schematic), and recovered within 0.76 µs, so the recovery row
+       passed while the pulse was bipolar. About 18 fF of wiring on the
+       Krummenacher tail, run up the left bus to M13, caused it. The tail
+       node follows the output through M2, and the current of its
+       capacitance is about C_T/(2 C_F) of I_K during the return, which
+       rings in the Krummenacher loop. Found by a second simulation, not by
+       the review.
+     - high
+     - M13 sits at the end of the M1/M2 row with its tail strip facing the
+       pair, so the tail is one short met3 track. M1 and M2 shrink from
+       0.42 µm × 6 µm to 0.42 µm × 1 µm (two fingers each, still in weak
+       inversion at the gm/ID of M4), which takes their source charge from
+       about 10 fF to 2.7 fF. C_T is a node of the equation layer's linear
+       channel, and the tran bench prints the undershoot after 1 ke- and
+       10 ke-, with an own row of at most 1% after 1 ke- at every corner.
+     - Met. The extracted tail carries 4.0 fF of wiring and 1.0 fF of
+       junctions (21.2 fF and 1.5 fF before). ``signoff run`` gives
+       tran.undershoot_pct of 0.44%, 0.47% and 0.43% at tt, ss and ff, and
+       tran.undershoot_10ke_pct of 0.45%, 0.47% and 0.44%. The margin is
+       small at ff, where 3 fF more on the tail gives 2.0% (doc/csa.md).
+       Covered by the row undershoot in signoff/csa.toml, the layout test
+       test_tail_is_one_short_track, and the linear channel's undershoot
+       held against ngspice (test_channel_pulse_and_undershoot_against_the_linear_circuit).

@@ -71,10 +71,7 @@ def um(value):
 
 
 def nanometres(value, what):
-    scaled = round(value * 1000)
-    if abs(scaled - value * 1000) > 1e-6 or scaled % 10:
-        raise LayoutError(f"{what} = {value} um is not on the 10 nm grid that the generators need")
-    return scaled
+    return designs.nanometres(value, what, LayoutError)
 
 
 # NETLIST
@@ -403,7 +400,21 @@ def floorplan(design, text):
             flipped(element, inward[0], number < len(array) / 2)
         element.rise = tuple(common)
     array = [dummy(f"{PAIR[0]}_dummy_left", first[0])] + array + [dummy(f"{PAIR[1]}_dummy_right", second[0])]
-    pair_row = pack([array], kinds.pop(), "ring", limit, [])[0]
+
+    # TAIL SINK
+    # The device that sinks the tail sits at the left end of the pair's row with its tail strip facing the
+    # pair, where its gate meets the bias spine without running along the tail. Every femtofarad on the
+    # tail shows as undershoot after a pulse, so the tail stays one short track.
+    kind = kinds.pop()
+    sinks = [name for name, (nodes, gate) in chains.items()
+             if name not in placed and common & set(nodes) and devices[name].kind == kind]
+    tail = []
+    for name in sinks:
+        for part in chunks(devices[name], *chains[name], limit - ROW_START):
+            part.rise = tuple(common)
+            tail.append([facing(part, sorted(common)[0], True)])
+    placed |= set(sinks)
+    pair_row = pack(tail + [array], kind, "ring", 10 * limit, [])[0]
     rows.append(pair_row)
 
     # INPUT DEVICE
@@ -469,7 +480,7 @@ def floorplan(design, text):
         main = pack(parts, kind, "main", limit, main) if kind == "pfet" else main + pack(parts, kind, "main", limit, [])
     main += pack(sorted(([cap] for cap in caps if "in" not in (cap.top, cap.bottom)), key=lambda element: -element[0].width),
                  "mim", "main", limit, [])
-    return ports, rows + main, (fold, OUTPUT, "in")
+    return ports, rows + main, (fold, OUTPUT, "in", *sorted(common))
 
 
 def shift(row, distance):
@@ -618,9 +629,9 @@ class Plan:
                 element.x += self.bus
             row.x0, row.x1 = self.bus, row.x1 + self.bus + ROW_END
         self.wired, self.tracks = route(ports, rows)
-        self.stack()
         self.trunk_x = {net: index * TRUNK_PITCH for index, net in enumerate(self.trunked)}
         self.trunk_x |= {net: x + self.bus for net, x in spines.items()}
+        self.stack()
 
     def span(self, net):
         ys = [track.y for track in self.tracks.values() if track.net == net]
@@ -738,10 +749,21 @@ class Plan:
         found = []
         for track in sorted(tracks, key=lambda track: (track.net not in self.signals, track.net)):
             last = found[-1] if found else None
-            if last and last.net in self.signals and min(track.xs) <= max(last.xs) + TRACK_PITCH and min(last.xs) <= max(track.xs) + TRACK_PITCH:
+            if last and last.net in self.signals and self.beside(track, last):
                 found.append(None)
             found.append(track)
         return found
+
+    def extent(self, track):
+        # as drawn, out to the net's spine or trunk once that is known
+        xs = list(track.xs)
+        if track.net in getattr(self, "trunk_x", {}):
+            xs.append(self.trunk_x[track.net])
+        return min(xs), max(xs)
+
+    def beside(self, track, other):
+        (left, right), (other_left, other_right) = self.extent(track), self.extent(other)
+        return left <= other_right + TRACK_PITCH and other_left <= right + TRACK_PITCH
 
     def ring(self):
         inside = [index for index, row in enumerate(self.rows) if row.group == "ring"]

@@ -373,3 +373,37 @@ def test_low_pass_source_by_hand():
     assert source.density(np.array([90e3, 900e3])) == pytest.approx([2e-27, 4e-27 / 101])
     with pytest.raises(EquationError, match="corner"):
         equations.Noise("bias", (("in", 1.0),), white=4e-27, corner=-1.0).density(np.array([1e3]))
+
+
+# UNDERSHOOT OF A PULSE
+@pytest.mark.parametrize("first, second", [(-0.02, -0.05), (-0.05, -0.02)])
+def test_pulse_undershoot_takes_the_deepest_dip(first, second):
+    times = [0, 1, 2, 3, 4, 5, 6]
+    values = [0, 1, 0.4, first, 0, second, 0]
+    assert equations.pulse_undershoot(times, values) == pytest.approx(0.05)
+
+
+def test_pulse_undershoot_ignores_the_dip_before_the_peak():
+    assert equations.pulse_undershoot([0, 1, 2, 3, 4], [0, -0.3, 2, 1, 0]) == 0
+
+
+def test_pulse_undershoot_of_a_known_shape():
+    # s^2/(s+1)^3 answers an impulse with (1 - 2x + x^2/2) e^-x, which starts at its peak of 1 and
+    # dips to (1 - sqrt 3) e^-(3 - sqrt 3) at x = 3 - sqrt 3
+    x = np.linspace(0, 40, 400001)
+    shape = (1 - 2 * x + x ** 2 / 2) * np.exp(-x)
+    expected = (math.sqrt(3) - 1) * math.exp(-(3 - math.sqrt(3)))
+    assert equations.pulse_undershoot(x, shape) == pytest.approx(expected, rel=1e-6)
+    assert equations.pulse_undershoot(x, 2 * shape) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("times, values, message", [
+    ([0, 1, 2], [0, 1], "one a time"),
+    ([0, 1, 2], [0, float("nan"), 0], "finite"),
+    ([0, 1], [0, 1], "three or more"),
+    ([0, 1, 2], [0, 1, 2], "no peak"),
+    ([0, 1, 2], [0, -1, -2], "no peak"),
+])
+def test_pulse_undershoot_refuses_bad_pulses(times, values, message):
+    with pytest.raises(EquationError, match=message):
+        equations.pulse_undershoot(times, values)

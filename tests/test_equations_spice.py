@@ -11,6 +11,7 @@ from meadow.equations import BOLTZMANN
 
 CELSIUS = 27.0
 TEMP = CELSIUS + equations.ZERO_CELSIUS
+CHARGE = 1e-15  # over 1 ns, short against every time constant of the channel
 
 
 def first_cut(**changes):
@@ -88,7 +89,8 @@ def run_linear(channel, folder):
                            cf=channel.cf, gm=channel.gm, go=channel.gm / channel.a0, cz=channel.cz, ct=channel.ct,
                            couplings=couplings(channel), gmn=channel.gmn, gmbs=channel.gmbs_n, gmp=channel.gmp,
                            ck=channel.ck,
-                           sources=spice_sources(channel), ac_file="ac.txt", spectrum_file="spectrum.txt")
+                           sources=spice_sources(channel), ac_file="ac.txt", spectrum_file="spectrum.txt",
+                           charge=CHARGE, stop=3e-6, tran_file="tran.txt")
     (folder / "linear.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "linear.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -96,7 +98,8 @@ def run_linear(channel, folder):
     assert len(total) == 1, result.stdout
     ac = np.loadtxt(folder / "ac.txt")
     spectrum = np.loadtxt(folder / "spectrum.txt")
-    return {"frequency": ac[:, 0], "response": ac[:, 1] + 1j * ac[:, 2], "noise_frequency": spectrum[:, 0],
+    pulse = np.loadtxt(folder / "tran.txt")
+    return {"time": pulse[:, 0], "pulse": pulse[:, 1], "frequency": ac[:, 0], "response": ac[:, 1] + 1j * ac[:, 2], "noise_frequency": spectrum[:, 0],
             "spectrum": spectrum[:, 1], "total": float(total[0].split("=")[1])}
 
 
@@ -146,3 +149,23 @@ def test_paper_noise_integral_against_the_linear_circuit(paper_run):
     integral = equations.output_noise_integral(channel.gm, 1.0, channel.gmn, channel.gmp, 1.0, channel.ck, channel.cf,
                                                cd, gbp, TEMP)
     assert math.sqrt(integral) / paper_run["total"] == pytest.approx(1, abs=0.02)
+
+
+def test_channel_pulse_and_undershoot_against_the_linear_circuit(first_cut_run):
+    # the first cut's 38 fF tail gives an undershoot near 13%, so the sense and size of the tail term show
+    channel = first_cut()
+    times, values = channel.pulse()
+    predicted = equations.pulse_undershoot(times, values)
+    simulated = equations.pulse_undershoot(first_cut_run["time"], first_cut_run["pulse"])
+    assert predicted > 0.05
+    assert predicted == pytest.approx(simulated, rel=0.03)
+    peak = channel.peak()
+    assert first_cut_run["pulse"].max() / CHARGE == pytest.approx(peak.value, rel=0.02)
+    assert first_cut_run["time"][np.argmax(first_cut_run["pulse"])] == pytest.approx(peak.time, abs=2e-9)
+
+
+def test_a_small_tail_leaves_the_kappa_term(first_cut_run):
+    channel = first_cut(ct=5e-15)
+    undershoot = equations.pulse_undershoot(*channel.pulse())
+    floor = equations.undershoot(channel.gmn, channel.gmp, channel.cf, channel.ck)
+    assert undershoot == pytest.approx(floor, rel=0.3)

@@ -1,11 +1,14 @@
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
 from meadow import design as designs
 from meadow import netlist
+
+from design_text import edited
 
 INSTANCE = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\S+)\s+(.*)$")
 
@@ -86,19 +89,40 @@ def test_missing_device_is_named(tmp_path, design_text):
         designs.load(path)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("w = 5.0", "w = \"wide\"", "must be a number"),
-    ("w = 5.0", "w = 0.41", "outside"),
-    ("l = 1.0", "l = 20.5", "outside"),
-    ("fingers = 4", "fingers = 0", "whole number"),
-    ("kind = \"nfet\"", "kind = \"nokit\"", "kind"),
+@pytest.fixture(params=["committed", "resized"])
+def sized_text(request, design_text):
+    if request.param == "committed":
+        return design_text
+    # M4 resized, and its old width moved to another device, as after a sizing pass
+    return edited(edited(design_text, "device.m4", "w", "6.5"), "device.m6", "w", "5.0")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("w", "\"wide\"", "must be a number"),
+    ("w", "0.41", "outside"),
+    ("l", "20.5", "outside"),
+    ("fingers", "0", "whole number"),
+    ("kind", "\"nokit\"", "kind"),
 ])
-def test_bad_value_is_named(tmp_path, design_text, old, new, message):
+def test_bad_value_is_named(tmp_path, sized_text, key, value, message):
     path = tmp_path / "csa.toml"
-    assert old in design_text
-    path.write_text(design_text.replace(old, new, 1))
-    with pytest.raises(designs.DesignError, match=message):
+    path.write_text(edited(sized_text, "device.m4", key, value))
+    with pytest.raises(designs.DesignError, match=message) as error:
         designs.load(path)
+    assert "m4" in str(error.value)
+
+
+def test_value_edit_stays_in_its_table(sized_text):
+    expected = tomllib.loads(sized_text)
+    expected["device"]["m4"]["w"] = 7.0
+    expected["device"]["m6"]["fingers"] = 3
+    text = edited(edited(sized_text, "device.m4", "w", "7.0"), "device.m6", "fingers", "3")
+    assert tomllib.loads(text) == expected
+
+
+def test_value_edit_needs_its_table(design_text):
+    with pytest.raises(AssertionError, match="no \\[device.m99\\] table"):
+        edited(design_text, "device.m99", "w", "1.0")
 
 
 def test_command_line_reports_a_bad_design(tmp_path, root):

@@ -5,7 +5,7 @@ Linear model of the CSA channel for the equation layer's second simulation
 .options temp={{ celsius }} tnom={{ celsius }}
 
 * CHARGE
-iq {{ det }} 0 dc 0 ac 1
+iq {{ det }} 0 dc 0 ac 1 pulse(0 {{ charge / 1e-9 }} 0 0.1n 0.1n 0.9n 1)
 {%- if rs > 0 %}
 cdet det 0 {{ cdet }}
 rs det in {{ rs }}
@@ -70,5 +70,7 @@ setplot previous
 wrdata {{ spectrum_file }} onoise_spectrum
 setplot noise2
 echo "onoise_total = $&onoise_total"
+tran 0.1n {{ stop }} 0 0.5n
+wrdata {{ tran_file }} v(out)
 .endc
 .end

@@ -1,6 +1,6 @@
 # CSA first cut
 
-The CSA is a single-ended NMOS-input folded cascode with regulated cascodes on both sides of the output node, reset continuously by a Krummenacher network. Every device is a thick-oxide kit device (nfet_g5v0d10v5, pfet_g5v0d10v5) or a MIM capacitor (cap_mim_m3_1). The sizes are a first cut written directly into designs/csa.toml, ahead of the sizing pass, and `make netlist` renders cells/csa.spice from meadow/templates/csa.spice.j2. Each multi-finger device is a row of equal nf = 1 instances in parallel, and each extra-long device is a series stack of equal instances, so that every geometry in the schematic is one the kit's model accepts and no instance carries a multiplier.
+The CSA is a single-ended NMOS-input folded cascode with regulated cascodes on both sides of the output node, reset continuously by a Krummenacher network. Every device is a thick-oxide kit device (nfet_g5v0d10v5, pfet_g5v0d10v5) or a MIM capacitor (cap_mim_m3_1). The sizes are a first cut written directly into designs/csa.toml, ahead of the sizing pass, with the Krummenacher pair shortened after the first extraction (see Tail of the pair), and `make netlist` renders cells/csa.spice from meadow/templates/csa.spice.j2. Each multi-finger device is a row of equal nf = 1 instances in parallel, and each extra-long device is a series stack of equal instances, so that every geometry in the schematic is one the kit's model accepts and no instance carries a multiplier.
 
 ## Ports
 
@@ -17,9 +17,9 @@ The CSA is a single-ended NMOS-input folded cascode with regulated cascodes on b
 
 - Bias. The pfet mirrors from `ibias` use one unit of 0.42 um x 18 um. M5 is twelve units in parallel (3.6 uA), and M12, the NMOS bias leg and the V_REF replica leg are stacks of two, two and three units (150, 150 and 100 nA). Narrow and wide pfets of the same length differ by about 70 mV in threshold in the kit's model, so a mirror drawn with a width ratio gave 2.6 uA where 3.2 uA was meant. Equal units avoid that. The nfet mirror uses units of 0.6 um x 8 um, one for M8 and four for M10 (585 nA).
 - M5 runs at gm/ID = 2.0, so its drain noise referred to M4 stays small. Its saturation voltage is about 0.75 V, which needs a large VSD. M7 is therefore a 1 um x 4 um booster whose VSG sets the folding node about 1.1 V below vdd, leaving M5 0.36 V of margin at tt.
-- M4 is four 5 um x 1 um fingers at 2.98 uA in weak inversion (gm/ID = 18.0). M1 and M2 are each two 0.42 um x 6 um fingers at I_K/2, with gm/ID of 17.9 and 18.0, so they sit in the same inversion as M4 and h1 tracks it over temperature. Two fingers each make the A B B A row of the layout possible.
+- M4 is four 5 um x 1 um fingers at 2.98 uA in weak inversion (gm/ID = 18.0). M1 and M2 are each two 0.42 um x 1 um fingers at I_K/2, with gm/ID of 18.2 and 18.0, so they sit in the same inversion as M4 and h1 tracks it over temperature. Two fingers each make the A B B A row of the layout possible. The short length keeps the charge on the tail small.
 - The folded branch carries 585 nA rather than the plan's 400 nA. The extra transconductance of M6 holds the folding-node pole above the loop crossover once the layout's wiring is added.
-- M3 is a stack of four 0.42 um x 20 um pfets, 20 um being the longest length of the kit's model. The stack behaves as one 80 um device with gm/ID of 5.1, so κ_g is about 0.28 at tt. That misses the review's κ_g ≤ 0.15, but with C_K = 1.47 pF (two 19 um x 19 um MIM units) the undershoot 2 κ_g C_F/C_K is 0.35%, inside the 0.5% budget it stands for.
+- M3 is a stack of four 0.42 um x 20 um pfets, 20 um being the longest length of the kit's model. The stack behaves as one 80 um device with gm/ID of 5.1, so κ_g is about 0.28 at tt. That misses the review's κ_g ≤ 0.15, but with C_K = 1.47 pF (two 19 um x 19 um MIM units) the term 2 κ_g C_F/C_K is about 0.4%, inside the 0.5% budget it stands for. It is the undershoot that the extracted cell now shows, once the tail is short.
 - C_F is the smallest MIM unit (2 um x 2 um, 9.25 fF in the model) with its top plate on `in`. C_K sits between node K and vdd, so it holds the VSG of M3 against supply steps.
 - V_REF comes from a replica: a 100 nA leg into a diode-connected 0.42 um x 20 um nfet in moderate inversion, 1.11 V at tt. It follows the nfet threshold, which moves the window set by M1, the tail sink and the NMOS regulated cascode.
 - Two more MIM units of 15 um x 15 um filter the tail mirror gate and V_REF. Without them the mirror diode, its legs and the replica put about 14% of the output noise power on the input, through M1.
@@ -32,10 +32,10 @@ From ngspice's device listing of the schematic at tt, 27 °C and 3.3 V, with 100
 | Node | Voltage |
 |---|---|
 | in | 0.787 V |
-| out | 1.100 V |
+| out | 1.092 V |
 | folding node | 2.192 V |
 | V_REF | 1.112 V |
-| tail of M1/M2 | 0.257 V |
+| tail of M1/M2 | 0.347 V |
 | node K | 2.000 V |
 
 | Device | Current | gm/ID (1/V) | VDS − VDsat |
@@ -47,23 +47,42 @@ From ngspice's device listing of the schematic at tt, 27 °C and 3.3 V, with 100
 | M9 | 585 nA | 18.1 | 0.27 V |
 | M10 (each of four) | 146 nA | 8.9 | 0.57 V |
 | M11 | 146 nA | 18.2 | 1.79 V |
-| M1 (each of two) | 5.8 nA | 17.9 | 0.47 V |
-| M2 (each of two) | 4.8 nA | 18.0 | 1.69 V |
-| M3 (drain unit) | 11.6 nA | 9.7 | 2.19 V |
-| M13 | 21.2 nA | 14.2 | 0.16 V |
+| M1 (each of two) | 5.9 nA | 18.2 | 0.40 V |
+| M2 (each of two) | 4.8 nA | 18.0 | 1.61 V |
+| M3 (drain unit) | 11.8 nA | 9.7 | 2.18 V |
+| M13 | 21.4 nA | 14.2 | 0.25 V |
 
-The same listing at ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C (process corners with nominal passives, at 3.0 V or 3.6 V as the corner gives) keeps every saturated device at least 122 mV above its VDsat. The least margins belong to M13 (122 mV at ff −40 °C) and M5 (169 mV at ff 85 °C). The upper units of each series stack run in triode by design and are left out of that count. The hand count of the mirror ratios (`python3 -m meadow budget`) gives 4.51 uA, 1% above the op bench at tt.
+The same listing at ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C (process corners with nominal passives, at 3.0 V or 3.6 V as the corner gives) kept every saturated device of the first cut at least 122 mV above its VDsat, the least margins belonging to M13 (122 mV at ff −40 °C) and M5 (169 mV at ff 85 °C). It has not been run again since M1 and M2 were shortened. The shorter pair lifts the tail by 90 mV at tt, which adds to M13's margin. The Krummenacher pair's drains sit at different VDS (0.44 V and 1.65 V), so with the short length the baseline settles 8 mV below V_REF at tt. The upper units of each series stack run in triode by design and are left out of that count. The hand count of the mirror ratios (`python3 -m meadow budget`) gives 4.51 uA, 1% above the op bench at tt.
 
 ## Layout
 
-`make layout` writes build/layout/csa.tcl from the same design and netlist, and Magic writes build/gds/csa.gds. The cell is 84.5 um x 137.4 um.
+`make layout` writes build/layout/csa.tcl from the same design and netlist, and Magic writes build/gds/csa.gds. The cell is 83.5 um x 133.5 um.
 
-- The input block sits inside a p+ guard ring tied to vss. It holds C_F, M9, M4 (one four-finger device with a dummy at each end), M10 and M11 in one row, the M1/M2 row (dummy, M1, M2, M2, M1, dummy) and the M3 stack folded over two pfet rows.
+- The input block sits inside a p+ guard ring tied to vss. It holds C_F, M9, M4 (one four-finger device with a dummy at each end), M10 and M11 in one row, the M1/M2 row (M13, dummy, M1, M2, M2, M1, dummy) and the M3 stack folded over two pfet rows.
 - M5's units, M6 and M7 stand in one column directly above M4, so the folding node runs straight up.
 - The other mirrors fill pfet and nfet rows above, and the four capacitors form the top rows.
 - Routing uses li and met1 to met4, with met3 tracks in channels between rows and met2 drops and spines. Every row has its own tap strip.
 
-The extraction of `signoff run` gives 14.2 fF of wiring on the folding node, 12.5 fF on `out` and 11.5 fF on `in`. The in-to-out coupling is 1.17 fF, of which about 0.57 fF lies inside the kit's C_F cell itself, and it adds to C_F.
+The extraction of `signoff run` gives 14.2 fF of wiring on the folding node, 7.8 fF on `out`, 9.7 fF on `in` and 4.0 fF on the tail. The in-to-out coupling is 1.01 fF, part of which lies inside the kit's C_F cell itself, and it adds to C_F. designs/csa.toml carries these, with the junctions, as the [parasitics] allowances of the equation layer.
+
+## Tail of the pair
+
+In the first cut M13 stood in a row of its own above the input block, and the tail reached it up the left bus beside the trunks of node K, vdd, V_REF and vss. The extraction put 21.2 fF of wiring on the tail. The tail follows the output through M2, and while the output returns at I_K/(2 C_F) the tail's capacitance takes about C_T/(2 C_F) of I_K from the pair. That charge rings in the Krummenacher loop and pulls the output below its baseline after the return.
+
+M13 now sits at the left end of the M1/M2 row with its tail strip facing the pair, so the tail is one met3 track of about 10 um over the row. Its gate meets the tail-bias spine on the left without running along the tail. M1 and M2 went from 6 um to 1 um, which takes their source charge from about 10 fF to 2.7 fF. The extracted tail now carries 4.0 fF of wiring (1.25 fF to V_REF, 1.22 fF to vss, 0.75 fF to `out`, 0.54 fF to `in`) and about 1 fF of junctions.
+
+| tran.undershoot_pct after 1 ke- (%) | tt | ss | ff |
+|---|---|---|---|
+| first cut, extracted | 10.17 | 5.50 | 17.35 |
+| first cut, schematic | 0.44 | 0.47 | 2.91 |
+| tail repaired, extracted | 0.44 | 0.47 | 0.43 |
+| tail repaired, schematic | 0.45 | 0.47 | 0.43 |
+
+After 10 ke- the first cut gave 21.7%, 11.2% and 39.8% extracted, and the repaired cell gives 0.45%, 0.47% and 0.44%. The first-cut rows come from `signoff sim signoff/csa.toml tran --samples 0` at commit 3b3e7c1, and the repaired ones from `signoff run` and `signoff sim` at the commit that shortened the pair. We looked at the 1 ke- and 10 ke- pulses of the extracted cell at each corner. The return is clean at tt and ss and ends in the slow κ_g tail of about 0.45%. At ff a small dip follows the return, and it is the part that grows with the tail.
+
+The margin at ff is small. With 3 fF added on the tail of the extracted netlist, ff gives 2.0% after 1 ke- (and 4.6% with 6 fF, 8.3% with 10 fF). The governing ratio is C_T/C_F, which is largest at ff, where C_F is at its cap-low value. The equation layer's linear channel predicts 0.46%, 0.48% and 0.88% at tt, ss and ff with the allowances of [parasitics], so it overstates the ff figure against the 0.43% of ngspice.
+
+The shorter pair costs G_Q. The slow tail of the first cut delayed the Krummenacher return and lifted the peak, and G_Q at ss went from 12.34 to 11.69 mV/ke-, 3.9% above the 11.25 mV/ke- floor.
 
 ## Figures after extraction
 
@@ -71,25 +90,35 @@ From `signoff run signoff/csa.toml` and `signoff sim signoff/csa.toml BENCH --co
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 85 °C, 3.0 V |
 |---|---|---|---|---|---|
-| op.idd_ua (uA) | 4.46 | 4.45 | 4.47 | 4.46 | 4.46 |
-| ac.gain_db (dB) | 129.6 | 126.7 | 120.5 | 123.7 | 118.2 |
-| ac.gbp_mhz (MHz) | 83 | 70 | 101 | 100 | 71 |
-| tran.gain_mv_per_ke (mV/ke-) | 14.46 | 12.34 | 16.78 | 12.54 | 16.70 |
-| tran.recovery_us (us) | 0.66 | 0.84 | 0.53 | 0.61 | 0.87 |
-| loop.pm_deg (deg) | 73.9 | 75.0 | 69.4 | 73.7 | 72.3 |
-| loop.fc_mhz (MHz) | 6.8 | 6.8 | 7.1 | 9.8 | 4.9 |
-| leak.shift_mv (mV) | 0.64 | 0.88 | 0.43 | 0.60 | 0.70 |
-| noise.enc_bare_e (e- rms) | 137 | 154 | 121 | 122 | 149 |
-| noise.enc_leak_e (e- rms) | 161 | 181 | 141 | 145 | 174 |
-| startup.settle_us (us) | 235 | 284 | 177 | 269 | 204 |
+| op.idd_ua (uA) | 4.46 | 4.45 | 4.48 | 4.46 | 4.46 |
+| op.baseline_v (V) | 1.092 | 1.113 | 1.079 | 1.190 | 0.999 |
+| ac.gain_db (dB) | 131.6 | 127.6 | 120.4 | 123.9 | 118.3 |
+| ac.gbp_mhz (MHz) | 95 | 80 | 116 | 114 | 82 |
+| ac.vdd_gain_1k_db (dB) | −41.2 | −40.0 | −37.3 | −41.6 | −35.7 |
+| ac.vdd_gain_1m_db (dB) | −5.4 | −5.2 | −7.0 | −7.6 | −3.5 |
+| tran.gain_mv_per_ke (mV/ke-) | 13.50 | 11.69 | 15.44 | 11.81 | 15.43 |
+| tran.undershoot_pct (%) | 0.44 | 0.47 | 0.43 | 0.41 | 0.49 |
+| tran.undershoot_10ke_pct (%) | 0.45 | 0.47 | 0.44 | 0.41 | 0.49 |
+| tran.recovery_us (us) | 0.42 | 0.61 | 0.23 | 0.42 | 0.37 |
+| loop.pm_deg (deg) | 68.6 | 70.1 | 64.4 | 69.0 | 66.7 |
+| loop.fc_mhz (MHz) | 8.7 | 8.4 | 9.4 | 12.1 | 6.5 |
+| loop.low_gain_margin_db (dB) | 51.5 | 52.4 | 51.8 | 52.3 | 54.8 |
+| leak.shift_mv (mV) | 1.20 | 1.68 | 0.78 | 1.06 | 1.50 |
+| noise.enc_bare_e (e- rms) | 135 | 154 | 117 | 120 | 146 |
+| noise.enc_leak_e (e- rms) | 155 | 176 | 133 | 139 | 166 |
+| startup.settle_us (us) | 233 | 283 | 174 | 267 | 204 |
 
-The 30 mismatch samples at tt give 13.71 to 15.29 mV/ke-, a spread (sigma/mean) of 2.5% against the 2% stretch row.
+The 30 mismatch samples at tt give 13.09 to 14.18 mV/ke-, a spread (sigma/mean) of 1.997% against the 2% stretch row. The first cut, with the longer pair, gave 1.6%.
+
+The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about 7000, and rises back above it near 200 kHz, so the loop is conditionally stable below its crossover. loop.low_gain_margin_db is |T| at the lesser of those passages, so the loop gain would have to fall by about 51 dB there before the loop could oscillate. The supply figures are the gain from vdd to `out`. At 1 kHz it is set by the Krummenacher pair's balance (node K follows vdd through C_K, and the tail-bias leg sees the whole supply step), and at 1 MHz it is only 3.5 to 7.6 dB below unity.
 
 ## Open points
 
 - The ENC row includes the input pad network, which is not built. Without it ENC is 154 e- at ss, which leaves about 30% for the protection against the 200 e- row.
 - κ_g is 0.28, not 0.15.
-- The sensitivity spread misses its 2% stretch row.
+- The sensitivity spread meets its 2% stretch row only just (1.997%).
+- The undershoot row is met with a small margin at ff, where 3 fF more on the tail gives 2.0%.
+- Supply rejection at 1 MHz is poor (3.5 to 7.6 dB) and has no row.
 - Start-up settles, but takes 177 to 284 us, because C_K slews at I_K/2 from vdd at power-up.
 - The crossings with swapped passives and the sf and fs corners have not been run, because `signoff sim --at` changes only temperature and supply.
 - The cell misses the 50 um x 50 um stretch rows.

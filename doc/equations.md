@@ -44,41 +44,44 @@ Two ngspice runs of linear decks (tests/cases/channel_linear.sp.j2, ideal elemen
 |---|---|---|---|
 | linear channel | near the first cut at tt, with the tail node and its four charge couplings, Rs = 2 kΩ, and white, flicker and low-passed sources | .ac from 1 kHz to 1 GHz, magnitude and phase | 2% and 2° |
 | linear channel | the same | .noise, the total from 1 Hz to 10 GHz and the spectrum | 2% |
+| linear channel | the same, whose 38 fF tail gives an undershoot near 13% | .tran of a 1 fC pulse in 1 ns, the peak, its time and the undershoot | 2%, 2 ns and 3% |
 | (3) | τ1/τ2 = 500, τ2/τ3 = 95, no tail node | .ac where \|F\| is above 1% of its peak | 2% and 2° |
 | (15) | the same | .noise total | 2% |
 
 A swapped sign of the input's or the output's coupling to the tail moves the .ac by 27% and 106%, and dropping the low-pass corner moves the noise by 4.5%, so the tests catch them. The coupling of node K to the tail changes the figures by 0.1%, so its sign is not held by these tests. (3) is off by about τ3/τ2 near the pole of τ2, 4% at τ2/τ3 = 24.
 
-## Figures of the first cut
+## Figures of the first cut with the tail repaired
 
-From `python3 -m meadow equations designs/csa.toml --corner all` on the sizing-grid tables, with the wiring and junction allowances of [parasitics] (the first cut's extraction at tt). Beside them are the figures of `signoff run signoff/csa.toml` on the extracted netlist (2026-12-23). Neither side has the pad network.
+From `python3 -m meadow equations designs/csa.toml --corner all` on the sizing-grid tables, with the wiring and junction allowances of [parasitics] (the extraction at tt of the layout with M13 beside the pair). Beside them are the figures of `signoff run signoff/csa.toml` on the extracted netlist, from the run of the commit that shortened the pair. Neither side has the pad network.
 
 | Figure | tt predicted | tt measured | ss predicted | ss measured | ff predicted | ff measured |
 |---|---|---|---|---|---|---|
-| G_Q, linear channel (mV/ke-) | 14.17 | 14.46 | 12.11 | 12.34 | 16.60 | 16.78 |
-| G_Q, peak of (3) (mV/ke-) | 11.04 | | 9.94 | | 12.12 | |
-| G_Q, (4) (mV/ke-) | 8.72 | | 8.51 | | 8.37 | |
-| peaking time (ns) | 57.7 | 58.1 | 64.4 | 63.1 | 48.3 | 49.1 |
-| ENC, zero leakage (e-) | 134.4 | 137.2 | 149.9 | 154.2 | 117.7 | 121.2 |
-| ENC, (15) with M4 and M3 only, over the peak of (3) (e-) | 100.0 | | 114.5 | | 84.0 | |
-| ENC, (18) (e-) | 104.6 | | 119.5 | | 87.6 | |
-| ENC at 10 nA (e-) | 160.0 | 161 | 178.7 | 181.2 | 140.2 | 141 |
-| recovery after 10 ke- (µs) | 0.62 | 0.66 | 0.85 | 0.84 | 0.44 | 0.53 |
-| DC gain (dB) | 134.1 | 129.6 | 126.6 | 126.7 | 137.1 | 120.5 |
-| GBP (MHz) | 153.7 | 83 | 130.9 | 70 | 194.2 | 101 |
-| h1 of (5) | 0.429 | | 0.337 | | 0.543 | |
-| h2 of (6) | 0.0041 | | 0.0045 | | 0.0037 | |
-| undershoot 2κ_gC_F/C_K | 0.41% | | 0.45% | | 0.37% | |
+| G_Q, linear channel (mV/ke-) | 13.33 | 13.50 | 11.50 | 11.69 | 15.45 | 15.44 |
+| G_Q, peak of (3) (mV/ke-) | 11.71 | | 10.42 | | 13.00 | |
+| G_Q, (4) (mV/ke-) | 9.74 | | 9.21 | | 9.77 | |
+| peaking time (ns) | 42.9 | 43.1 | 48.1 | 47.1 | 35.6 | 36.1 |
+| ENC, zero leakage (e-) | 130.9 | 135.5 | 148.8 | 153.9 | 111.2 | 117.5 |
+| ENC, (15) with M4 and M3 only, over the peak of (3) (e-) | 107.5 | | 123.6 | | 89.9 | |
+| ENC, (18) (e-) | 112.4 | | 128.7 | | 94.0 | |
+| ENC at 10 nA (e-) | 151.6 | 154.8 | 172.4 | 175.9 | 128.9 | 133.1 |
+| recovery after 10 ke- (µs) | 0.59 | 0.42 | 0.80 | 0.61 | 0.41 | 0.23 |
+| DC gain (dB) | 134.1 | 131.6 | 126.6 | 127.6 | 137.1 | 120.4 |
+| GBP (MHz) | 197.3 | 95 | 167.7 | 80 | 249.7 | 116 |
+| h1 of (5) | 0.373 | | 0.291 | | 0.477 | |
+| h2 of (6) | 0.0040 | | 0.0043 | | 0.0036 | |
+| undershoot 2κ_gC_F/C_K | 0.40% | | 0.43% | | 0.36% | |
+| undershoot after 1 ke-, linear channel with C_T | 0.46% | 0.44% | 0.48% | 0.47% | 0.88% | 0.43% |
+| C_T (fF) | 8.3 | | 8.0 | | 8.7 | |
 
 The measured G_Q is the tran bench's slope between 1 ke- and 4 ke-, in which the pair's compression at 4 ke- adds about 4% on the schematic at tt. The predicted one is the small-signal peak.
 
 The GBP columns are not the same figure. The equation layer prints g_m4/(2π C_Z), while the ac bench reads the unity-gain frequency of −v(out)/v(in), which the folding-node pole (near 50 MHz) pulls down.
 
-(4) is 14% to 31% below the peak of (3) here, because τ2/τ3 is only 4.7 to 9.7. The command says so whenever a ratio is below 10.
+(4) is 12% to 25% below the peak of (3) here, because τ2/τ3 is well below 10. The command says so whenever a ratio is below 10.
 
-The ENC shares at tt are M4's channel noise 36%, M1 21%, M13 12%, M3 6%, M2 6%, M10 and its mirror 11%, M4's flicker noise 3% and M5 3%. The other bias terms add 2%. (15) and (18) give 100 e- and 105 e- at tt, because they leave out every source but M4's channel noise and M3.
+The ENC shares at tt are M4's channel noise 47%, M13 13%, M1 8%, M2 6%, M3 5%, M10 and its mirror 12%, M5 4% and M4's flicker noise 3%. The other bias terms add 2%. With the short tail M1's source is held by M2 rather than by the tail's capacitance across the noise band, so about half of M1's noise current goes through M2 into node K instead of the input, and M1's share fell from 21%. (15) and (18) give 108 e- and 112 e- at tt, because they leave out every source but M4's channel noise and M3.
 
-We looked once at the waveform and spectrum behind these figures. On the extracted netlist at tt, the 1 ke- pulse of the linear channel lies on ngspice's transient, and its undershoot is 13% of the peak against 10% in ngspice. This undershoot comes from the tail's capacitance and the pair's charge, not from the κ_g term. The predicted output noise density is within 10% of ngspice's .noise from 1 Hz to 3 MHz and at most 12% low from 3 to 30 MHz. Above 30 MHz it is up to twice as high, because the linear channel has no second pole in the gain stage.
+We looked once at the waveform and spectrum behind the first cut's figures. On its extracted netlist at tt, the 1 ke- pulse of the linear channel lay on ngspice's transient, and its undershoot was 13% of the peak against 10% in ngspice. That undershoot came from the tail's capacitance, not from the κ_g term (doc/csa.md, Tail of the pair). With the tail repaired the channel's undershoot is the κ_g term at tt and ss, as in ngspice. At ff the channel gives 0.88% against ngspice's 0.43%, so it overstates how close the cell stands to the steep rise of the undershoot with C_T/C_F. The predicted output noise density is within 10% of ngspice's .noise from 1 Hz to 3 MHz and at most 12% low from 3 to 30 MHz. Above 30 MHz it is up to twice as high, because the linear channel has no second pole in the gain stage.
 
 At zero leakage the predicted ENC at tt rises from 119 e- to 134 e- and 174 e- as I_K goes from 5 to 20 and 80 nA. With 10 nA of leakage the order changes (198, 160 and 184 e-), because the detector's shot noise and the noise of M3 at I_K/2 + I_L dominate at low I_K. This is what review finding R8 expected. At ss the layer gives recovery within 1 µs for I_K of about 17 nA and more, and G_Q at least 5% above the 11.25 mV/ke- limit for I_K up to about 26 nA.
 
@@ -86,8 +89,8 @@ At zero leakage the predicted ENC at tt rises from 119 e- to 134 e- and 174 e- a
 
 - The DC gain comes from the regulated-cascode formula, where a stack's output conductance is taken as that of one unit at n times the current divided by n². It is 4.5 dB above the bench at tt and 16.6 dB above it at ff.
 - The gain stage has one pole. The folding-node pole, the booster loops and the phase margin are not in the layer.
-- Currents follow the mirror ratios. In ngspice's operating point at tt the tail carries 21.2 nA for 20 nA and M1 and M2 split it 11.6 to 9.6 nA. This changes the pair's feedback by about 4%.
+- Currents follow the mirror ratios. In ngspice's operating point at tt the tail carries 21.4 nA for 20 nA and M1 and M2 split it 11.8 to 9.6 nA. This changes the pair's feedback by about 4%.
 - On the schematic at tt the predicted ENC is 127 e- against 143 e- from the noise bench (11% low). The spectrum there is 2% to 10% low from 10 kHz to 10 MHz and 22% to 57% low from 30 to 100 MHz, where the gain stage of the schematic peaks.
 - Noise figures are taken at the nearest point of the noise subgrid when a device's VDS or VSB lies outside it. The command prints a note for each such device (M3, M6, M13, MKL and MPN at tt).
 - The bias nodes' noise is carried to one device each, and the correlation between the outputs of one bias node is left out.
-- The large-signal slewing of the tail after a large pulse is not in the layer, and the recovery formula leaves out the tail's dynamics altogether. After extraction it gives 0.62, 0.85 and 0.44 µs against 0.66, 0.84 and 0.53 µs, but on the schematic at tt it gives 0.55 µs against the tran bench's 0.39 µs (`signoff sim signoff/csa.toml tran --corner tt --schematic`). We also tried the large-signal return down to V_S followed by the linear channel's own settling, which gave 0.30 µs on the schematic and 0.74 and 0.78 µs after extraction at tt and ff, no better overall, so it was not kept.
+- The large-signal slewing of the tail after a large pulse is not in the layer, and the recovery formula leaves out the tail's dynamics altogether. On the first cut's extracted netlist it gave 0.62, 0.85 and 0.44 µs against 0.66, 0.84 and 0.53 µs, an agreement that the tail's slow settling made. With the tail repaired it gives 0.59, 0.80 and 0.41 µs against 0.42, 0.61 and 0.23 µs, 30% to 80% high, and on the schematic at tt 0.55 µs against 0.39 µs. We also tried the large-signal return down to V_S followed by the linear channel's own settling, which gave 0.30 µs on the schematic and 0.74 and 0.78 µs after extraction at tt and ff, no better overall, so it was not kept.
