@@ -18,5 +18,15 @@ meas ac gbp_hz when gain_mag=0 fall=1
 let gbp_mhz = gbp_hz / 1e6
 echo "gain_db = $&gain_db"
 echo "gbp_mhz = $&gbp_mhz"
+
+* SUPPLY REJECTION
+alter iin acmag=0
+alter vdd acmag=1
+ac dec 20 1 10g
+let vdd_gain = db(v(out) / v(vdd))
+meas ac vdd_gain_1k_db find vdd_gain at=1k
+meas ac vdd_gain_1m_db find vdd_gain at=1meg
+echo "vdd_gain_1k_db = $&vdd_gain_1k_db"
+echo "vdd_gain_1m_db = $&vdd_gain_1m_db"
 .endc
 .end
