@@ -1,0 +1,385 @@
+import json
+import math
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCES = ROOT / "tests" / "cases" / "calibration"
+ELECTRON = 1.602177e-19
+BOLTZMANN = 1.380649e-23
+CORNER = "tt"
+
+# The charge of every deck arrives as a 1 ns trapezoid starting at 100 ns, whose centroid is 0.55 ns later.
+CENTROID = 0.55e-9
+
+# INTEGRATOR REFERENCE
+OPEN_LOOP_GAIN = 1e4
+GBP_HZ = 1e-3 / (2 * math.pi * 159.155e-15)
+FEEDBACK_CAP = 10e-15
+FEEDBACK_RES = 100e6
+REFERENCE_CURRENT = 2e-6
+BIAS_CURRENTS = 300e-9 + 20e-9  # ib and ik of the decks, drawn from vdd through the bias ports
+
+# SHAPER REFERENCE
+SHAPER_CAP = 10e-15
+SHAPER_TAU = 100e-9
+
+# FOLLOWER REFERENCE
+LAG_TAU = 10e-6
+OUTPUT_RES = 100e3
+RAMP = 10e-6
+
+
+class SimulationFailed(Exception):
+    pass
+
+
+# CONFIGURATION
+
+def corner():
+    limits = tomllib.loads((ROOT / "signoff" / "csa.limits.toml").read_text())
+    matches = [entry for entry in limits["corner"] if entry["name"] == CORNER]
+    assert len(matches) == 1, f"corner {CORNER} is not in the CSA limits"
+    return matches[0]
+
+
+def bench_entry(name):
+    config = tomllib.loads((ROOT / "signoff" / "csa.toml").read_text())
+    matches = [entry for entry in config["bench"] if entry["name"] == name]
+    assert len(matches) == 1 and "deck" in matches[0], f"no deck bench {name} in the CSA configuration"
+    return matches[0]
+
+
+def toml_value(value):
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    return json.dumps(value)
+
+
+def table(header, entry):
+    return f"[[{header}]]\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in entry.items())
+
+
+def deck_text(bench):
+    return (ROOT / bench_entry(bench)["deck"]).read_text()
+
+
+def plant(text, old, new):
+    assert text.count(old) == 1, f"the planted change no longer applies: {old!r}"
+    return text.replace(old, new)
+
+
+# SIGNOFF RUN
+
+def simulate(folder, bench, reference, text=None):
+    """Render one deck of the CSA configuration around a reference cell by signoff sim, and return its log.
+
+    The folder is laid out as a small project of its own, so that signoff renders the deck exactly as it
+    renders it for the cell, with the bench entry and the corner taken from the CSA configuration.
+    """
+    if not shutil.which("signoff"):
+        raise SimulationFailed("signoff is not on PATH")
+    entry = dict(bench_entry(bench), deck=f"benches/{bench}.sp")
+    for subfolder in ("benches", "cells", "signoff"):
+        (folder / subfolder).mkdir(parents=True)
+    (folder / "benches" / f"{bench}.sp").write_text(deck_text(bench) if text is None else text)
+    shutil.copy(REFERENCES / f"{reference}.spice", folder / "cells" / "reference.spice")
+    cell = {"name": "csa", "schematic": "cells/reference.spice", "ports": "in out ibias ikrum vdd vss"}
+    config = 'kind = "analog"\nkit = "sky130"\n\n' + "\n".join(
+        [table("cell", cell), table("bench", entry), table("corner", corner())])
+    (folder / "signoff" / "calibration.toml").write_text(config)
+
+    command = ["signoff", "sim", "signoff/calibration.toml", bench, "--corner", CORNER, "--schematic",
+               "--samples", "0"]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationFailed(f"{bench} on {reference} timed out") from error
+    if result.returncode != 0:
+        raise SimulationFailed(result.stdout + result.stderr)
+    logs = list(folder.glob(f"build/signoff/*/spec/{bench}/{CORNER}/run.log"))
+    if len(logs) != 1:
+        raise SimulationFailed(f"expected one run log of {bench}, found {len(logs)}")
+    return logs[0].read_text()
+
+
+def read_figures(log, names):
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"(\w+)\s*=\s*(\S+)", line)
+        if match and match[1] in names:
+            figures.setdefault(match[1], []).append(float(match[2]))
+    return figures
+
+
+def misses(figures, expected):
+    """Expected figures that are missing, or printed at least once outside their tolerance."""
+    found = []
+    for name, (value, tolerance) in expected.items():
+        printed = figures.get(name, [])
+        if not printed or any(not math.isfinite(item) or abs(item - value) > tolerance for item in printed):
+            found.append(name)
+    return found
+
+
+def calibrate(log, expected):
+    figures = read_figures(log, set(expected))
+    return misses(figures, expected), figures
+
+
+def describe(figures, expected):
+    return "; ".join(f"{name} printed {figures.get(name)} against {value:.6g} +- {tolerance:.3g}"
+                     for name, (value, tolerance) in expected.items())
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    logs = {}
+
+    def run_bench(bench, reference):
+        if (bench, reference) not in logs:
+            logs[bench, reference] = simulate(tmp_path_factory.mktemp(f"{bench}_{reference}"), bench, reference)
+        return logs[bench, reference]
+
+    return run_bench
+
+
+# HAND VALUES
+
+def integrator_terms():
+    """Input node of the integrator reference with the detector capacitance C_D on it.
+
+    With A(s) = A0 / (1 + s / w0) and v(in) = v(ref) - v(out) / A(s), a current i drawn out of the
+    input gives v(out) / i = 1 / (a0 + a1 s + a2 s^2), where
+      a0 = (1 + 1/A0) / R_F
+      a1 = C_F (1 + 1/A0) + C_D / A0 + 1 / (R_F A0 w0)
+      a2 = (C_F + C_D) / (A0 w0)
+    The roots give a fall time constant near R_F C_F and a rise near (C_F + C_D) / (C_F 2 pi GBP).
+    """
+    detector = corner()["params"]["cdet"]
+    gain_bandwidth = 2 * math.pi * GBP_HZ
+    a0 = (1 + 1 / OPEN_LOOP_GAIN) / FEEDBACK_RES
+    a1 = (FEEDBACK_CAP * (1 + 1 / OPEN_LOOP_GAIN) + detector / OPEN_LOOP_GAIN
+          + 1 / (FEEDBACK_RES * gain_bandwidth))
+    a2 = (FEEDBACK_CAP + detector) / gain_bandwidth
+    root = math.sqrt(a1 ** 2 - 4 * a0 * a2)
+    return a0, a1, (a1 + root) / (2 * a0), (a1 - root) / (2 * a0)
+
+
+def integrator_pulse():
+    """Peak, peak time and 1% exit of the integrator after a charge Q.
+
+    The impulse response is Q / (a0 (tf - tr)) (exp(-t/tf) - exp(-t/tr)). With x = tf / tr it peaks at
+    t_p = tf tr ln(x) / (tf - tr) with Q / (a0 tf) x^(-1/(x-1)), which is 1% under Q / C_F for this
+    reference, and falls to 1% of the peak at tf (ln 100 + ln(x / (x - 1)) + ln(x) / (x - 1)).
+    Times are from the start of the pulse, so the centroid is added.
+    """
+    a0, _, fall, rise = integrator_terms()
+    ratio = fall / rise
+    volts_per_electron = ELECTRON / (a0 * fall) * ratio ** (-1 / (ratio - 1))
+    peaking = fall * rise * math.log(ratio) / (fall - rise) + CENTROID
+    recovery = fall * (math.log(100) + math.log(ratio / (ratio - 1)) + math.log(ratio) / (ratio - 1)) + CENTROID
+    return volts_per_electron, peaking, recovery
+
+
+def integrator_noise():
+    """Output noise of R_F, the only noisy element, and the shot noise of the detector leakage.
+
+    The integral of |1 / (a0 + a1 s + a2 s^2)|^2 over 0 to infinity in f is 1 / (4 a0 a1), so R_F gives
+    4kT / R_F / (4 a0 a1), which is close to kT / C_F, and a leakage I gives 2qI / (4 a0 a1).
+    """
+    a0, a1, _, _ = integrator_terms()
+    thermal = BOLTZMANN * (corner()["temp"] + 273.15) / (FEEDBACK_RES * a0 * a1)
+    shot = 2 * ELECTRON * corner()["params"]["ileak"] / (4 * a0 * a1)
+    return thermal, shot
+
+
+def shaper_pulse():
+    """Charge step Q / C on cint through CR, RC and CR, all of time constant tau.
+
+    The output is Q / C u (1 - u/2) exp(-u) with u = t / tau. It peaks at u = 2 - sqrt(2) with
+    (sqrt(2) - 1) exp(sqrt(2) - 2) and falls to its least at u = 2 + sqrt(2), so the undershoot is
+    (3 + 2 sqrt(2)) exp(-2 sqrt(2)) = 34.45% of the height, for every charge. The last exit from
+    the 1% band lies on the return from the minimum, found by bisection.
+    """
+    root = math.sqrt(2)
+    height = (root - 1) * math.exp(root - 2)
+    undershoot = (3 + 2 * root) * math.exp(-2 * root)
+
+    low, high = 2 + root, 40.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle * (middle / 2 - 1) * math.exp(-middle) > 0.01 * height:
+            low = middle
+        else:
+            high = middle
+    return (ELECTRON / SHAPER_CAP * height, (2 - root) * SHAPER_TAU + CENTROID, undershoot,
+            low * SHAPER_TAU + CENTROID)
+
+
+def relative(value, fraction):
+    return value, abs(value) * fraction
+
+
+# EXPECTED FIGURES
+
+def expected_op():
+    """idd is the 2 uA source plus the deck's bias currents, and the output rests at A0 / (1 + A0) of vdd / 3."""
+    return {"idd_ua": relative((REFERENCE_CURRENT + BIAS_CURRENTS) * 1e6, 0.01),
+            "baseline_v": relative(corner()["vdd"] / 3 * OPEN_LOOP_GAIN / (1 + OPEN_LOOP_GAIN), 0.001)}
+
+
+def expected_ac():
+    """-v(out) / v(in) is A(s) itself, so the gain is A0 and the unity crossing f0 sqrt(A0^2 - 1)."""
+    crossing = GBP_HZ / OPEN_LOOP_GAIN * math.sqrt(OPEN_LOOP_GAIN ** 2 - 1)
+    return {"gain_db": (20 * math.log10(OPEN_LOOP_GAIN), 0.1), "gbp_mhz": relative(crossing / 1e6, 0.01)}
+
+
+def expected_tran_integrator():
+    """Peak time is held to 1 ns, the largest step of the 1 ke- and 4 ke- runs."""
+    volts_per_electron, peaking, recovery = integrator_pulse()
+    return {"gain_mv_per_ke": relative(volts_per_electron * 1e6, 0.01), "peaking_ns": (peaking * 1e9, 1.0),
+            "recovery_us": relative(recovery * 1e6, 0.01), "undershoot_pct": (0.0, 0.1),
+            "undershoot_10ke_pct": (0.0, 0.1)}
+
+
+def expected_tran_shaper():
+    volts_per_electron, peaking, undershoot, recovery = shaper_pulse()
+    return {"gain_mv_per_ke": relative(volts_per_electron * 1e6, 0.01), "peaking_ns": (peaking * 1e9, 1.0),
+            "recovery_us": relative(recovery * 1e6, 0.01), "undershoot_pct": relative(undershoot * 100, 0.01),
+            "undershoot_10ke_pct": relative(undershoot * 100, 0.01)}
+
+
+def expected_leak():
+    """The leakage flows through R_F, and the loop keeps all but 1 / (1 + A0) of its drop at the output."""
+    shift = corner()["params"]["ileak"] * FEEDBACK_RES * OPEN_LOOP_GAIN / (1 + OPEN_LOOP_GAIN)
+    return {"shift_mv": relative(shift * 1e3, 0.01)}
+
+
+def expected_noise():
+    """ENC is the output noise over the peak per electron of the deck's own 1 ke- pulse."""
+    thermal, shot = integrator_noise()
+    volts_per_electron, _, _ = integrator_pulse()
+    return {"output_noise_uv": relative(math.sqrt(thermal) * 1e6, 0.01),
+            "enc_bare_e": relative(math.sqrt(thermal) / volts_per_electron, 0.01),
+            "enc_leak_e": relative(math.sqrt(thermal + shot) / volts_per_electron, 0.01)}
+
+
+def expected_zout():
+    """rout in parallel with cload at 1 MHz."""
+    load = corner()["params"]["cload"]
+    impedance = OUTPUT_RES / math.hypot(1, 2 * math.pi * 1e6 * OUTPUT_RES * load)
+    return {"zout_kohm": relative(impedance / 1e3, 0.01)}
+
+
+def expected_startup():
+    """The lag follows vdd / 2 ramped over T = 10 us and trails it by (vdd / 2) (tau / T) (1 - exp(-T / tau))
+    when the ramp ends, which then decays with tau into the 10 mV band."""
+    half = corner()["vdd"] / 2
+    trail = half * LAG_TAU / RAMP * (1 - math.exp(-RAMP / LAG_TAU))
+    settle = RAMP + LAG_TAU * math.log(trail / 10e-3)
+    return {"settle_us": relative(settle * 1e6, 0.01), "final_mv": (0.0, 0.01)}
+
+
+CALIBRATIONS = {
+    "op": ("integrator", expected_op),
+    "ac": ("integrator", expected_ac),
+    "tran": ("integrator", expected_tran_integrator),
+    "tran_shaper": ("shaper", expected_tran_shaper),
+    "leak": ("integrator", expected_leak),
+    "noise": ("integrator", expected_noise),
+    "zout": ("follower", expected_zout),
+    "startup": ("follower", expected_startup),
+}
+
+
+def bench_of(case):
+    return case.split("_")[0]
+
+
+# DECKS ON THEIR REFERENCES
+
+@pytest.mark.parametrize("case", list(CALIBRATIONS))
+def test_deck_gives_hand_value(run, case):
+    reference, expected_figures = CALIBRATIONS[case]
+    expected = expected_figures()
+    found, figures = calibrate(run(bench_of(case), reference), expected)
+    assert found == [], describe(figures, expected)
+
+
+# PLANTED CHANGES
+# Deliberate test bugs: each is applied to a copy of one deck and must be caught by its calibration.
+PLANTED = {
+    "op_supply_sign": ("op", "-i(vdd) * 1e6", "i(vdd) * 1e6", "idd_ua"),
+    "ac_gain_doubled": ("ac", "let gain = -v(out) / v(in)", "let gain = -2 * v(out) / v(in)", "gain_db"),
+    "ac_gain_at_1meg": ("ac", "find gain_mag at=1\n", "find gain_mag at=1meg\n", "gain_db"),
+    "tran_charge_1p1": ("tran", "{electrons * 1.602177e-19", "{1.1 * electrons * 1.602177e-19", "gain_mv_per_ke"),
+    "tran_charge_2": ("tran", "{electrons * 1.602177e-19", "{2 * electrons * 1.602177e-19", "gain_mv_per_ke"),
+    "tran_shaper_over_peak": ("tran_shaper", "(base1 - low1) * 100 / height1", "(base1 - low1) * 100 / peak1",
+                              "undershoot_pct"),
+    "leak_sign": ("leak", "il in 0", "il 0 in", "shift_mv"),
+    "noise_charge_2": ("noise", "{1000 * 1.602177e-19", "{2000 * 1.602177e-19", "enc_bare_e"),
+    "zout_source_doubled": ("zout", "iout 0 out dc 0 ac 1", "iout 0 out dc 0 ac 2", "zout_kohm"),
+    "startup_band_doubled": ("startup", "$target) - 10m", "$target) - 20m", "settle_us"),
+}
+
+
+@pytest.mark.parametrize("name", list(PLANTED))
+def test_planted_change_is_caught(tmp_path, name):
+    case, old, new, figure = PLANTED[name]
+    bench = bench_of(case)
+    reference, expected_figures = CALIBRATIONS[case]
+    expected = expected_figures()
+    log = simulate(tmp_path, bench, reference, plant(deck_text(bench), old, new))
+    found, figures = calibrate(log, expected)
+    assert figure in found, describe(figures, expected)
+
+
+def test_reversed_pulse_voids_tran(tmp_path):
+    # Deliberate test bug: the charge is injected into the input instead of drawn out of it.
+    # The output then never rises above its baseline, so the height is 0 and ngspice stops on the division.
+    with pytest.raises(SimulationFailed, match="divide"):
+        simulate(tmp_path, "tran", "integrator", plant(deck_text("tran"), "iq in 0 pulse", "iq 0 in pulse"))
+
+
+# THE CHECK ITSELF
+
+def test_tolerance_edges():
+    expected = {"gain": (10.0, 0.1)}
+    assert misses({"gain": [10.09]}, expected) == []
+    assert misses({"gain": [10.11]}, expected) == ["gain"]
+    assert misses({"gain": [9.89]}, expected) == ["gain"]
+
+
+def test_every_printed_value_is_held():
+    expected = {"gain": (10.0, 0.1)}
+    assert misses({"gain": [10.0, 12.0]}, expected) == ["gain"]
+    assert misses({"gain": [12.0, 10.0]}, expected) == ["gain"]
+
+
+def test_missing_or_unreadable_figure_is_a_miss():
+    expected = {"gain": (10.0, 0.1), "phase": (0.0, 1.0)}
+    assert misses({"gain": [10.0]}, expected) == ["phase"]
+    assert misses({"gain": [math.nan], "phase": [0.0]}, expected) == ["gain"]
+    assert misses({}, expected) == ["gain", "phase"]
+
+
+def test_figure_lines_are_read_like_the_log():
+    log = "gain_db             =  8.000000e+01\ngain_db = 80\nDoing analysis at TEMP = 27\npeak = 1.1 at= 1e-7\n"
+    assert read_figures(log, {"gain_db", "peak"}) == {"gain_db": [80.0, 80.0], "peak": [1.1]}
+    with pytest.raises(ValueError):
+        read_figures("gain_db = 8O\n", {"gain_db"})
+
+
+def test_failed_deck_is_not_a_result(tmp_path):
+    with pytest.raises(SimulationFailed):
+        simulate(tmp_path, "op", "integrator", plant(deck_text("op"), "v(out)", "v(nowhere)"))
