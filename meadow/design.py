@@ -141,22 +141,28 @@ TABLES = ["design", "device", "capacitor", "parasitics"]
 DESIGN_KEYS = ["cell", "cdet_ff", "ibias_na", "ikrum_na"]
 
 
-def load(path):
+def read_toml(path, what, error=DesignError):
+    """The parsed TOML of a file, or one line naming why it cannot be read."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
+        raise error(f"{path}: no such {what}") from None
     except IsADirectoryError:
-        raise DesignError(f"{path}: is a directory, not a design file") from None
-    except UnicodeDecodeError as error:
-        raise DesignError(f"{path}: not UTF-8 text (byte {error.object[error.start]:#04x} at offset {error.start})") from None
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
+        raise error(f"{path}: is a directory, not a {what}") from None
+    except UnicodeDecodeError as problem:
+        raise error(f"{path}: not UTF-8 text (byte {problem.object[problem.start]:#04x} at offset {problem.start})") from None
+    except OSError as problem:
+        raise error(f"{path}: cannot read the {what} ({problem.strerror})") from None
     try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML ({problem})") from None
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path, "design file")
 
     # TABLES AND KEYS
     unknown = sorted(set(data) - set(TABLES))

@@ -1,9 +1,9 @@
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
 from meadow import budget, equations, lookup, operating
+from meadow import design as designs
 from meadow.design import DesignError
 from meadow.equations import ELECTRON
 
@@ -25,16 +25,7 @@ class Corner:
 def corners(path="signoff/csa.limits.toml"):
     """The specification's corners with their test conditions."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such limits file") from None
-    except IsADirectoryError:
-        raise DesignError(f"{path}: is a directory, not a limits file") from None
-    except UnicodeDecodeError as error:
-        raise DesignError(f"{path}: not UTF-8 text (byte {error.start})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    data = designs.read_toml(path, "limits file")
     entries = data.get("corner", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise DesignError(f"{path}: 'corner' must be a list of [[corner]] tables")

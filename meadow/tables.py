@@ -5,12 +5,12 @@ import os
 import re
 import subprocess
 import time
-import tomllib
 import zipfile
 from pathlib import Path
 
 import numpy as np
 
+from meadow import design as designs
 from meadow import rawfile
 from meadow.netlist import environment
 
@@ -142,12 +142,7 @@ def _subset(inner, outer, where):
 
 def load_grid(path, name):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TableError(f"{path}: no such grid file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: not valid TOML ({error})") from None
+    data = designs.read_toml(path, "grid file", TableError)
     grids = data.get("grid")
     if not isinstance(grids, dict) or not isinstance(grids.get(name), dict):
         known = ", ".join(grids) if isinstance(grids, dict) else "none"
