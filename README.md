@@ -72,4 +72,4 @@ The faults on the pad network and the guard-ring check wait for those parts and 
 
 `bash .ci/run` installs the Python packages it uses, runs `make test`, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
 
-A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 5 min 53 s on 2026-12-23 at the commit that added the equation layer, against the 45 min budget. The tests took 1 min 32 s of that and the sizing-grid tables, which now hold the drain and source charge rows, about 3 min 30 s (from the times of the table files). Before the equation layer the same run took 5 min 40 s.
+A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 7 min 9 s on 2026-12-23 at the commit that added the bench calibration (d7e853e), against the 45 min budget. The tests took 2 min 12 s of that. The sizing-grid tables, which hold the drain and source charge rows, take about 3 min 30 s. At the commit that added the equation layer the same run took 5 min 53 s.
