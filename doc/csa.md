@@ -52,7 +52,7 @@ From ngspice's device listing of the schematic at tt, 27 °C and 3.3 V, with 100
 | M3 (drain unit) | 11.8 nA | 9.7 | 2.18 V |
 | M13 | 21.4 nA | 14.2 | 0.25 V |
 
-The same listing at ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C (process corners with nominal passives, at 3.0 V or 3.6 V as the corner gives) kept every saturated device of the first cut at least 122 mV above its VDsat, the least margins belonging to M13 (122 mV at ff −40 °C) and M5 (169 mV at ff 85 °C). It has not been run again since M1 and M2 were shortened. The shorter pair lifts the tail by 90 mV at tt, which adds to M13's margin. The Krummenacher pair's drains sit at different VDS (0.44 V and 1.65 V), so with the short length the baseline settles 8 mV below V_REF at tt. The upper units of each series stack run in triode by design and are left out of that count. The hand count of the mirror ratios (`python3 -m meadow budget`) gives 4.51 uA, 1% above the op bench at tt.
+The same listing at ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C (at 3.0 V or 3.6 V as the corner gives) keeps every saturated device at least 169 mV above its VDsat. The least margins belong to M5 (169 mV at ff 85 °C and 179 mV at ss 85 °C), M9 (202 mV at ff −40 °C) and M13 (211 mV at ff −40 °C). In the first cut M13 had only 122 mV at ff −40 °C, and the shorter pair lifts the tail by 90 mV. The pair's devices sit at 0.44 V and 1.65 V of VDS and carry 5.9 and 4.8 nA, so `out` settles 20 mV below V_REF at tt (12 mV with the longer pair of the first cut). The upper units of each series stack run in triode by design and are left out of that count. The hand count of the mirror ratios (`python3 -m meadow budget`) gives 4.51 uA, 1% above the op bench at tt.
 
 ## Layout
 
