@@ -3,8 +3,8 @@ import re
 HEADER = re.compile(r"^\[([^\]]+)\]\s*$")
 
 
-def edited(text, table, key, value):
-    """The design text with one key of one table set, added at the end of the table when absent."""
+def _find(text, table, key):
+    """Lines of the text, the span of one table, and the lines in it that set the key."""
     lines = text.splitlines(keepends=True)
     current, start, end, found = None, None, len(lines), []
     for index, line in enumerate(lines):
@@ -18,6 +18,20 @@ def edited(text, table, key, value):
             found.append(index)
     assert start is not None, f"the design has no [{table}] table"
     assert len(found) <= 1, f"[{table}] sets {key} {len(found)} times"
+    return lines, start, end, found
+
+
+def replaced(text, table, key, line):
+    """The design text with the one line that sets a key of a table replaced whole, key included."""
+    lines, _, _, found = _find(text, table, key)
+    assert found, f"[{table}] does not set {key}"
+    lines[found[0]] = line + "\n"
+    return "".join(lines)
+
+
+def edited(text, table, key, value):
+    """The design text with one key of one table set, added at the end of the table when absent."""
+    lines, start, end, found = _find(text, table, key)
     if found:
         lines[found[0]] = f"{key} = {value}\n"
     else:

@@ -80,7 +80,7 @@ def plant(text, old, new):
 
 # SIGNOFF RUN
 
-def simulate(folder, bench, reference, text=None):
+def simulate(folder, bench, reference, text=None, cell=None):
     """Render one deck of the CSA configuration around a reference cell by signoff sim, and return its log.
 
     The folder is laid out as a small project of its own, so that signoff renders the deck exactly as it
@@ -92,7 +92,10 @@ def simulate(folder, bench, reference, text=None):
     for subfolder in ("benches", "cells", "signoff"):
         (folder / subfolder).mkdir(parents=True)
     (folder / "benches" / f"{bench}.sp").write_text(deck_text(bench) if text is None else text)
-    shutil.copy(REFERENCES / f"{reference}.spice", folder / "cells" / "reference.spice")
+    if cell is None:
+        shutil.copy(REFERENCES / f"{reference}.spice", folder / "cells" / "reference.spice")
+    else:
+        (folder / "cells" / "reference.spice").write_text(cell)
     cell = {"name": "csa", "schematic": "cells/reference.spice", "ports": "in out ibias ikrum vdd vss"}
     config = 'kind = "analog"\nkit = "sky130"\n\n' + "\n".join(
         [table("cell", cell), table("bench", entry), table("corner", corner())])
@@ -349,6 +352,86 @@ def test_reversed_pulse_voids_tran(tmp_path):
     # The output then never rises above its baseline, so the height is 0 and ngspice stops on the division.
     with pytest.raises(SimulationFailed, match="divide"):
         simulate(tmp_path, "tran", "integrator", plant(deck_text("tran"), "iq in 0 pulse", "iq 0 in pulse"))
+
+
+# SUPPLY REJECTION
+# The ac deck's second run drives vdd alone, so v(out) / v(vdd) of a reference is its supply path.
+SUPPLY_FIGURES = {"vdd_gain_1k_db": 1e3, "vdd_gain_1m_db": 1e6}
+SUPPLY_TOLERANCE_DB = 0.5
+
+
+def supply_cell(name, changes=()):
+    text = (REFERENCES / f"{name}.spice").read_text()
+    for old, new in changes:
+        text = plant(text, old, new)
+    return text
+
+
+def expected_divider(top=9e3, bottom=1e3):
+    """A resistive divider from vdd to the tap that the output follows."""
+    gain = 20 * math.log10(bottom / (top + bottom))
+    return {name: (gain, SUPPLY_TOLERANCE_DB) for name in SUPPLY_FIGURES}
+
+
+def expected_coupling(coupling=1e-12, resistance=1e6):
+    """A capacitor from vdd into a resistor on the tap, with cload on the tap through the follower."""
+    load = corner()["params"]["cload"]
+    found = {}
+    for name, frequency in SUPPLY_FIGURES.items():
+        product = 2 * math.pi * frequency * resistance
+        gain = 20 * math.log10(abs(1j * product * coupling / (1 + 1j * product * (coupling + load))))
+        found[name] = (gain, SUPPLY_TOLERANCE_DB)
+    return found
+
+
+def supply_misses(folder, name, expected, changes=()):
+    log = simulate(folder, "ac", name, cell=supply_cell(name, changes))
+    found, figures = calibrate(log, expected)
+    return found, describe(figures, expected)
+
+
+@pytest.mark.parametrize("name, expected", [("supply_divider", expected_divider),
+                                            ("supply_capacitor", expected_coupling)])
+def test_supply_path_gives_hand_value(tmp_path, name, expected):
+    found, text = supply_misses(tmp_path, name, expected())
+    assert found == [], text
+
+
+def test_coupling_reference_spans_the_band():
+    expected = expected_coupling()
+    assert expected["vdd_gain_1k_db"][0] < -40 and expected["vdd_gain_1m_db"][0] > -1
+
+
+# Deliberate test bugs: each change miswires the supply path of a reference cell.
+WRONG_SUPPLY_PATHS = [
+    ("divider swapped", "supply_divider", [("rtop vdd tap 9k", "rtop vdd tap 1k"),
+                                           ("rbottom tap vss 1k", "rbottom tap vss 9k")],
+     ["vdd_gain_1k_db", "vdd_gain_1m_db"]),
+    ("divider bottom doubled", "supply_divider", [("rbottom tap vss 1k", "rbottom tap vss 2k")],
+     ["vdd_gain_1k_db", "vdd_gain_1m_db"]),
+    ("capacitor swapped", "supply_capacitor", [("ccouple vdd tap 1p", "ccouple tap vss 1p"),
+                                               ("rbottom tap vss 1meg", "rbottom vdd tap 1meg")],
+     ["vdd_gain_1k_db", "vdd_gain_1m_db"]),
+    ("capacitor doubled", "supply_capacitor", [("ccouple vdd tap 1p", "ccouple vdd tap 2p")],
+     ["vdd_gain_1k_db"]),
+]
+
+
+@pytest.mark.parametrize("change, name, edits, missed", WRONG_SUPPLY_PATHS, ids=[row[0] for row in WRONG_SUPPLY_PATHS])
+def test_wrong_supply_path_misses(tmp_path, change, name, edits, missed):
+    expected = expected_divider() if name == "supply_divider" else expected_coupling()
+    found, text = supply_misses(tmp_path, name, expected, edits)
+    assert found == missed, text
+
+
+@pytest.mark.parametrize("offset_db, missed", [(0.4, []), (0.6, ["vdd_gain_1k_db", "vdd_gain_1m_db"]),
+                                               (-0.4, []), (-0.6, ["vdd_gain_1k_db", "vdd_gain_1m_db"])])
+def test_supply_tolerance_edge(tmp_path, offset_db, missed):
+    ratio = 0.1 * 10 ** (offset_db / 20)
+    bottom = 9e3 * ratio / (1 - ratio)
+    found, text = supply_misses(tmp_path, "supply_divider", expected_divider(),
+                                [("rbottom tap vss 1k", f"rbottom tap vss {bottom:.6g}")])
+    assert found == missed, text
 
 
 # THE CHECK ITSELF

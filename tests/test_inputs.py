@@ -7,25 +7,10 @@ import pytest
 from meadow import cli
 from meadow import design as designs
 
-HEADER = re.compile(r"^\[([^\]]+)\]\s*$")
+from design_text import HEADER, replaced
 
 
 # EDITS OF THE COMMITTED DESIGN
-def set_line(text, table, key, line):
-    lines = text.splitlines(keepends=True)
-    current = None
-    found = []
-    for index, old in enumerate(lines):
-        match = HEADER.match(old)
-        if match:
-            current = match[1]
-        elif current == table and re.match(rf"{re.escape(key)}\s*=", old):
-            found.append(index)
-    assert len(found) == 1, f"[{table}] has {len(found)} lines for {key}"
-    lines[found[0]] = line + "\n"
-    return "".join(lines)
-
-
 def drop_tables(text, prefix):
     kept = []
     current = None
@@ -39,7 +24,7 @@ def drop_tables(text, prefix):
 
 
 def with_value(table, key, value):
-    return lambda text: set_line(text, table, key, f"{key} = {value}")
+    return lambda text: replaced(text, table, key, f"{key} = {value}")
 
 
 BAD_TEXT = {
@@ -51,9 +36,9 @@ BAD_TEXT = {
     "parasitic nan": (with_value("parasitics", "nk", "nan"), "[parasitics]: 'nk' = nan is not a finite number"),
     "cdet past the top": (with_value("design", "cdet_ff", "1000.5"), "'cdet_ff' = 1000.5 is outside 0.0 to 1000.0"),
     "cdet below zero": (with_value("design", "cdet_ff", "-0.1"), "'cdet_ff' = -0.1 is outside 0.0 to 1000.0"),
-    "misspelt key": (lambda text: set_line(text, "design", "ikrum_na", "ikrum_nA = 20"),
+    "misspelt key": (lambda text: replaced(text, "design", "ikrum_na", "ikrum_nA = 20"),
                      "[design] has unknown keys ['ikrum_nA']"),
-    "extra key": (lambda text: set_line(text, "design", "cell", 'cell = "csa"\nikrum_ua = 0.02'),
+    "extra key": (lambda text: replaced(text, "design", "cell", 'cell = "csa"\nikrum_ua = 0.02'),
                   "[design] has unknown keys ['ikrum_ua']"),
     "unknown table": (lambda text: text + '\n[devices.m15]\nkind = "nfet"\nw = 1.0\nl = 1.0\n',
                       "unknown tables or keys ['devices']"),
@@ -140,7 +125,7 @@ def test_bad_design_stops_every_command(case, command, tmp_path, output, design_
 
 def test_misspelt_key_lists_the_known_keys(tmp_path, design_text):
     path = tmp_path / "csa.toml"
-    path.write_text(set_line(design_text, "design", "ikrum_na", "ikrum_nA = 20"))
+    path.write_text(replaced(design_text, "design", "ikrum_na", "ikrum_nA = 20"))
     with pytest.raises(designs.DesignError, match=r"ikrum_nA.*known: cell, cdet_ff, ibias_na, ikrum_na"):
         designs.load(path)
 
@@ -152,7 +137,7 @@ def unreadable(tmp_path, design_text, kind):
         folder.mkdir()
         return folder, "is a directory, not a design file"
     path = tmp_path / "csa.toml"
-    text = set_line(design_text, "device.m4", "role", 'role = "input transistor"  # \u00b5m')
+    text = replaced(design_text, "device.m4", "role", 'role = "input transistor"  # \u00b5m')
     path.write_bytes(text.encode("latin-1"))
     offset = text.encode("latin-1").index(b"\xb5")
     return path, f"not UTF-8 text (byte 0xb5 at offset {offset})"
@@ -178,7 +163,7 @@ def test_unreadable_design_stops_netlist_in_one_line(kind, tmp_path, output, des
 
 def test_utf8_design_still_loads(tmp_path, design_text):
     path = tmp_path / "csa.toml"
-    path.write_text(set_line(design_text, "device.m4", "role", 'role = "input transistor, 5 \u00b5m"'),
+    path.write_text(replaced(design_text, "device.m4", "role", 'role = "input transistor, 5 \u00b5m"'),
                     encoding="utf-8")
     assert designs.load(path).devices["m4"].role == "input transistor, 5 \u00b5m"
 
@@ -236,7 +221,7 @@ def test_design_just_inside_the_limits_passes(case, tmp_path, output, design_tex
 
 def test_layout_takes_a_size_just_on_grid(tmp_path, output, design_text, root):
     path = tmp_path / "csa.toml"
-    path.write_text(set_line(design_text, "device.m4", "w", "w = 5.01"))
+    path.write_text(replaced(design_text, "device.m4", "w", "w = 5.01"))
     result = run(DESIGN_COMMANDS["layout"](path, output), root)
     assert result.returncode == 0, result.stderr
     assert (output / "csa.tcl").is_file()

@@ -40,7 +40,7 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cell by nam
 | startup | vdd, ibias and ikrum ramped from zero in 10 us | settle_us, final_mv |
 | zout | closed-loop output impedance at 1 MHz, the source impedance for the mux4 crosstalk bench | zout_kohm |
 
-No deck names a device, because extraction renumbers them. The vdd gains and the low gain margin feed no row and are printed for the designer. Each deck, and the loop command, is also run by the tests on small reference cells in tests/cases with ideal elements, whose answers follow in closed form from those cells (tests/test_calibration.py, tests/test_connections.py and tests/test_loop.py). The reference currents of every deck must equal ibias_na and ikrum_na of designs/csa.toml. The startup and zout benches feed no row, so `signoff run` skips them and they are run with `signoff sim`.
+No deck names a device, because extraction renumbers them. The vdd gains and the low gain margin feed no row and are printed for the designer. Each deck, and the loop command, is also run by the tests on small reference cells in tests/cases with ideal elements, whose answers follow in closed form from those cells (tests/test_calibration.py for the decks, through `signoff sim`, and tests/test_loop.py for the loop command). The reference currents of every deck must equal ibias_na and ikrum_na of designs/csa.toml. The startup and zout benches feed no row, so `signoff run` skips them and they are run with `signoff sim`.
 
 ## Layout of the repository
 
