@@ -1,5 +1,10 @@
 PYTHON ?= python3
 DESIGN ?= designs/csa.toml
+JOBS ?=
+
+# empty JOBS leaves each tool to use every core
+JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
+TABLE_JOBS = $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: all netlist layout signoff test tables tables-sizing equations plots clean
 
@@ -12,16 +17,16 @@ layout:
 	$(PYTHON) -m meadow layout $(DESIGN)
 
 signoff:
-	signoff run signoff/csa.toml
+	signoff run $(JOBS_FLAG) signoff/csa.toml
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 tables:
-	$(PYTHON) -m meadow tables --grid full
+	$(PYTHON) -m meadow tables --grid full $(TABLE_JOBS)
 
 tables-sizing:
-	$(PYTHON) -m meadow tables --grid sizing
+	$(PYTHON) -m meadow tables --grid sizing $(TABLE_JOBS)
 
 equations:
 	$(PYTHON) -m meadow equations $(DESIGN) --corner all

@@ -245,16 +245,16 @@ named.
        33 ns. At ss with high capacitors a design at 11.8 mV/ke- falls to
        about 10.5 mV/ke-, below 11.25 mV/ke-.
      - high
-     - A small buffer on each CSA output ahead of mux4, with its input
-       capacitance counted inside the 30 fF. The charge sensitivity is
-       checked with the channel selected. The rule is part of the mux4
-       description.
-     - Still open. The CSA side was run: with cload raised to 85 fF the
-       extracted CSA gives 11.38 mV/ke- at ss, 1.2% above the limit, against
-       12.34 mV/ke- at 30 fF. The buffer and the run with the channel
-       selected are planned (steps: mux4 and monbuf, neither built), and
-       stand pending as meadow:step:selected_channel_load and under
-       ``mux4:*``.
+     - Replaced by the plan's Monitor path and row N5. The selected path
+       (switches, shared node, cbus and the monbuf input) is a second load
+       case of the sizing pass, held by the locked monbuf rows
+       selected_sensitivity and selected_phase_margin. A follower in each
+       channel is only the fallback.
+     - Still open. With cload raised to 60 fF and 85 fF the extracted CSA
+       gives 10.97 and 10.50 mV/ke- at ss, below the limit, and 60.3° and
+       56.8° of phase margin at ff (``signoff sim signoff/csa.toml tran loop
+       --at cload=60e-15,85e-15``, commit e594027). Pending as
+       meadow:step:selected_channel_load and under ``monbuf:*``.
    * - S2
      - The monitor buffer has no requirements, bench or sign-off. As an
        example, 1 µA into 5 pF of pad and probe slews at 0.2 V/µs, so a
@@ -267,7 +267,11 @@ named.
        extracted CSA, mux4 and monbuf at every corner, and monbuf goes
        through DRC and LVS. The requirements are part of the monbuf
        description.
-     - Planned (step: monbuf, not built). Pending.
+     - The rows are locked in the monitor path's limits file (pulse at the
+       pad within 5% into 10 pF parallel to 1 MΩ, least gain over 0.7 V to
+       2.0 V, current, selected phase margin, settling as stretch), and
+       signoff/monbuf.toml lists the cell. Not built. Pending under
+       ``monbuf:*``.
    * - S3
      - The crosstalk row leaves the source impedance of the selected channel
        open. An ideal source leaves only the 5 kΩ of the switch, but the real
@@ -280,8 +284,9 @@ named.
      - The xtalk bench drives the selected input through about 300 kΩ (or
        through the extracted CSA) and includes the input load of monbuf. The
        rule is part of the mux4 description.
-     - Not built yet. The zout bench confirms the driver side on the
-       extracted CSA (236 kΩ at 1 MHz at tt, 307 kΩ at ss). The xtalk bench
+     - Not built yet. The zout bench gives the driver side on the
+       extracted CSA (186 kΩ at 1 MHz at tt, 233 kΩ at ss, 118 kΩ at ff,
+       ``signoff sim signoff/csa.toml zout``, commit e594027). The xtalk bench
        is planned (step: mux4), and the rule stands in the reason of the
        pending row mux4:spec:isolation_function.
    * - N4

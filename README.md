@@ -1,6 +1,6 @@
 # Meadow
 
-Meadow sizes a low-noise charge-sensitive amplifier (CSA) for a hybrid-pixel test channel on SKY130 thick-oxide devices at 3.3 V. It renders the CSA's netlist from a design file through Jinja2 templates, writes its layout as Magic Tcl, and signs the cell off with ngspice benches on the extracted netlist. The input pad network (padnet) and the 4:1 monitor multiplexer (mux4) follow once the CSA is signed off.
+Meadow sizes a low-noise charge-sensitive amplifier (CSA) for a hybrid-pixel test channel on SKY130 thick-oxide devices at 3.3 V. It renders the CSA's netlist from a design file through Jinja2 templates, writes its layout as Magic Tcl, and signs the cell off with ngspice benches on the extracted netlist. The input pad network (padnet), the 4:1 monitor multiplexer (mux4) and the monitor buffer (monbuf) follow once the CSA is signed off. Each has a sign-off configuration in signoff/ whose rows stand pending until the cell is built.
 
 The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables of the two thick-oxide devices are built (doc/tables.md), and the equation layer predicts a design's figures from them (doc/equations.md). The sizing pass that will choose the sizes is not built yet, and signoff/pending lists it with every other open item.
 
@@ -14,6 +14,9 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 | `make tables-sizing` | builds them on the sizing grid, as CI does |
 | `make equations` | prints the figures that the equation layer predicts for designs/csa.toml at tt, ss and ff |
 | `make plots` | redraws the plots in doc/tables from build/tables |
+| `python3 -m meadow budget DESIGN` | prints the current of each branch from the mirror ratios and the supply current (idd_ua) |
+
+`make JOBS=N` limits the cores on a shared machine. It is passed to `signoff run -j N` and to `meadow tables --jobs N`, and when JOBS is left empty each of them uses every core.
 
 `make netlist` and `make layout` run the first two steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
 
@@ -21,7 +24,13 @@ The tables are built by `python3 -m meadow tables`, which takes `--device` (nfet
 
 ## Tools
 
-Meadow needs Python 3.11 with Jinja2 and NumPy (Matplotlib for the plots and the tests), and on PATH ngspice, Magic, Netgen and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
+Meadow needs Python 3.11 with Jinja2 and NumPy (Matplotlib for the plots and the tests). .ci/run installs them with
+
+```
+python3 -m pip install --quiet --disable-pip-version-check "Jinja2>=3.1" "numpy>=1.26" "matplotlib>=3.8" "pytest>=7"
+```
+
+It also needs, on PATH, ngspice, Magic, Netgen and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
 
 Every package that the specification names is served on this machine, so no substitute is used.
 
@@ -39,6 +48,8 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cell by nam
 | loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py); the phase is unwrapped from 10 Hz and every unity crossing is judged | pm_deg, fc_mhz, low_gain_margin_db and low_gain_margin_mhz (the least loop gain where the phase passes −180° below the crossover) |
 | startup | vdd, ibias and ikrum ramped from zero in 10 us | settle_us, final_mv |
 | zout | closed-loop output impedance at 1 MHz, the source impedance for the mux4 crosstalk bench | zout_kohm |
+
+`signoff sim` exits 1 when a row of the bench it ran is not measured, even though the bench itself ran. The noise bench does so today, because it prints enc_bare_e and the enc row waits for the pad network.
 
 No deck names a device, because extraction renumbers them. The vdd gains and the low gain margin feed no row and are printed for the designer. Each deck, and the loop command, is also run by the tests on small reference cells in tests/cases with ideal elements, whose answers follow in closed form from those cells (tests/test_calibration.py for the decks, through `signoff sim`, and tests/test_loop.py for the loop command). The reference currents of every deck must equal ibias_na and ikrum_na of designs/csa.toml. The startup and zout benches feed no row, so `signoff run` skips them and they are run with `signoff sim`.
 
@@ -70,6 +81,6 @@ The faults on the pad network and the guard-ring check wait for those parts and 
 
 ## CI
 
-`bash .ci/run` installs the Python packages it uses, runs `make test`, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs `signoff run` on csa, padnet and mux4 side by side, and prints signoff/pending. It fails when any run ends in SIGNOFF FAIL or ERROR.
+`bash .ci/run` installs the Python packages it uses, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs `make test`, runs `signoff run` on csa, padnet, mux4 and monbuf side by side, and prints signoff/pending. The tests run after the layout, because some of them read its extraction. CI fails when the rendered cells/csa.spice differs from the committed one, and when any run ends in SIGNOFF FAIL or ERROR.
 
 A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) took 7 min 9 s on 2026-12-23 at the commit that added the bench calibration (d7e853e), against the 45 min budget. The tests took 2 min 12 s of that. The sizing-grid tables, which hold the drain and source charge rows, take about 3 min 30 s. At the commit that added the equation layer the same run took 5 min 53 s.

@@ -1,25 +1,24 @@
 # monbuf, monitor buffer
 
-The monitor buffer sits between the common output of mux4 and the monitor pad. A transmission gate of a few kilohms cannot keep several picofarads of pad and probe away from the selected channel, so the buffer drives the pad and the multiplexer sees only the buffer input.
+The monitor buffer sits between the common output of mux4 and the monitor pad. A transmission gate of a few kilohms cannot keep the pad and probe (10 pF in parallel with 1 MΩ) away from the selected channel, so the buffer drives the pad and the multiplexer sees only the buffer input.
 
-The cell is not built. It has no schematic, layout, testbench or limits file, and nothing about it has been simulated. Its rows are still to be set and stay pending until they are.
+The cell is not built. It has no schematic, layout or testbench, and every row below stands pending under `monbuf:*` in signoff/pending. signoff/monbuf.toml lists the cell without a layout, so that `signoff run` prints the rows.
 
-## Requirements to be set
+## Rows
 
-Case S2 of the design review shows why each of these needs a limit. A bias of 1 µA into 5 pF of pad and probe slews at 0.2 V/µs, so a 150 mV pulse (10 ke- at 15 mV/ke-) needs 0.75 µs while the CSA output returns within about 1 µs. With no rows, a buffer that clips near the 1 V baseline or rings into the probe would pass every check.
+The limits are the specification's, locked in the monitor path's limits file. The corners are tt, ss and ff as for the CSA, plus a hot corner (ff, 3.6 V, 85 °C), with cbus = 15 fF on the shared wire and the pad load cpad = 10 pF parallel to rpad = 1 MΩ.
 
-| Requirement | Covers | Limit |
-|---|---|---|
-| Load | capacitance of the monitor pad and the probe | to be stated (the review case used 5 pF) |
-| Input range | the CSA output from its baseline near 1 V up to the top of the largest pulse | to be chosen |
-| Input capacitance | the load that monbuf puts on the common output of mux4 | to be stated |
-| Gain error | output over input for a pulse inside the input range | to be chosen |
-| Settling | slew rate and settling of the 10 ke- pulse, well inside its 1 µs return | to be chosen |
-| Stability | ringing and overshoot into the stated load | to be chosen |
+| Row | Kind | Figure | Limit |
+|---|---|---|---|
+| selected_sensitivity | binding | path.gain_mv_per_ke | 11.25 to 18.75 mV/ke- at the selected CSA output |
+| pulse_fidelity | binding | path.peak_ratio | 0.95 to 1.05 of the CSA's 10 ke- peak at the pad |
+| linear_range | binding | range.gain_min | at least 0.9 V/V over 0.7 V to 2.0 V |
+| supply_current | binding | op.idd_ua | at most 500 µA for monbuf and mux4 |
+| selected_phase_margin | binding | selected_loop.pm_deg | at least 60° for the selected CSA's loop |
+| settling | stretch | step.settle_ns | 1% settling of a 200 mV step within 200 ns |
 
-The input capacitance is the figure that the mux4 testbenches use for the monbuf load, both in the xtalk testbench and in the charge-sensitivity run with a channel selected.
+## Design constraints
 
-## Verification
-
-- A project testbench drives the stated load from the extracted CSA, mux4 and monbuf together, at every corner, and holds each figure above against its limit.
-- monbuf goes through the kit's DRC and LVS in `signoff run` like every other cell.
+- The input range starts at the lowest CSA baseline. The op bench prints baseline_v, which is 1.092 V, 1.113 V and 1.079 V at tt, ss and ff on the extracted CSA (`signoff sim signoff/csa.toml op --corner tt,ss,ff`, commit e594027). The crossings go lower (review case N2), so the path is designed for 0.7 V to 2.0 V, and the input stage is complementary or otherwise shown to cover that range at 3.0 V.
+- Every femtofarad on the input lands on the selected CSA. The input pair is small, its gate-drain and gate-bulk capacitance count in full, and most of the current goes to the output stage, so monbuf is two stages with a small compensation capacitor.
+- The measured loads of the selected CSA are in doc/mux4.md (Load on the CSA).

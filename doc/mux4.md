@@ -18,10 +18,8 @@ The limits are the specification's. The corners are tt, ss and ff as for the CSA
 
 ## Rules for the testbenches
 
-Two cases of the design review (rows S1 and S3) fix how the multiplexer is to be loaded and driven. Both came as estimates with no simulation. We have since run the CSA side of each on its extracted netlist, with the figures below.
+Two cases of the design review fix how the multiplexer is loaded and driven. We have run the CSA side of each on the extracted CSA (commit e594027, the cut with the short pair).
 
-- **Load on the CSA.** Selecting a channel must not change the load on its CSA. The 5 kΩ switch does not isolate what lies behind it (5 kΩ × 55 fF = 0.3 ns), so the switch channel, the shared node with its four drains, the bus and the monbuf input (about 55 fF) would land on the CSA output. That doubles C_Z to 110 fF, halves the GBP, and takes a design at 11.8 mV/ke- down to about 10.5 mV/ke- at ss with high capacitors, below the 11.25 mV/ke- of the charge_sensitivity row. The first cut of the CSA with cload raised to 85 fF gives 11.38 mV/ke- at ss (12.34 mV/ke- at 30 fF), only 1.2% above the limit.
-- Each CSA output therefore reaches mux4 through a small buffer, and the input capacitance of that buffer is counted inside the 30 fF of cload together with the discriminator input and the wiring.
-- The charge sensitivity is run with the channel selected (tran testbench, CSA, buffer, mux4 and the monbuf input) and must meet the charge_sensitivity row at every corner. This run stays on the pending list as meadow:step:selected_channel_load until mux4 exists.
-- **Source in the xtalk testbench.** The selected input is driven through the output impedance of the real driver, or by the extracted CSA itself. The zout bench gives 236 kΩ at 1 MHz at tt, 307 kΩ at ss and 135 kΩ at ff on the extracted CSA, close to the 1/(gm4 β) of about 270 kΩ at tt (gm4 of 54 µS, feedback factor of about 0.069). The common output carries the input load of monbuf. An ideal source leaves only the 5 kΩ of the switch, and with 1 fF of coupling to the shared node it reports about 90 dB where the real channel reaches about 55 dB.
-- Once the per-channel buffer is in place, its output impedance is the one to use in the xtalk testbench.
+- **Load on the CSA.** A selected CSA sees the switch channel, the shared node with four switch drains, the shared wire (cbus, 15 fF in the monitor path's limits) and the monbuf input, because 20 kΩ of switch in front of about 50 fF is only 1 ns. With cload raised from 30 fF to 60 fF the extracted CSA gives 10.97 mV/ke- at ss, and 10.50 mV/ke- with 85 fF, both below the 11.25 mV/ke- of the charge_sensitivity row. At ff the same loads give 60.3° and 56.8° of phase margin and 3.06% and 7.19% undershoot after 1 ke- (`signoff sim signoff/csa.toml tran loop --corner tt,ss,ff --at cload=60e-15,85e-15`).
+- The switches are therefore sized as the smallest that meet 20 kΩ with 20% margin, and the sizing pass of the CSA takes cload plus the selected path as its second load case. The selected_sensitivity and selected_phase_margin rows of monbuf hold the CSA, mux4 and monbuf together with cbus. A follower in each channel is only the fallback if those rows cannot be met, because it costs standing current in every channel.
+- **Source in the xtalk testbench.** The selected input is driven by the extracted CSA itself, not by an ideal source, and the common output carries the input load of monbuf. The zout bench gives 186 kΩ at 1 MHz at tt, 233 kΩ at ss and 118 kΩ at ff on the extracted CSA (`signoff sim signoff/csa.toml zout --corner tt,ss,ff`, commit e594027). An ideal source leaves only the switch resistance, and with 1 fF of coupling to the shared node it reports about 90 dB where the real channel reaches about 55 dB.
