@@ -132,10 +132,9 @@ def equations_command(arguments):
                 print(f"{key} = {figures[key]:.4g}" + (f" {unit}" if unit else "") + f"  ({meaning})")
             if title == "CHARGE SENSITIVITY":
                 order = result["hierarchy"]
-                held = order[order["least"]] >= 10
-                print(f"(4) against the peak of (3): {order['error'] * 100:+.1f}%, tau1/tau2 = {order['tau1_tau2']:.3g}, "
-                      f"tau2/tau3 = {order['tau2_tau3']:.3g}"
-                      + ("" if held else "; tau1 >> tau2 >> tau3 does not hold (a ratio below 10)"))
+                # (4) is already about 10% low with both ratios near 20, so its error is printed at every corner
+                print(f"closed_form_error_pct = {order['error'] * 100:+.1f} %  ((4) against the peak of (3), "
+                      f"tau1/tau2 = {order['tau1_tau2']:.3g}, tau2/tau3 = {order['tau2_tau3']:.3g})")
             if title == "NOISE AT ZERO LEAKAGE":
                 print(f"{'source':<16} {'ENC (e-)':>9} {'share of ENC^2':>15}")
                 for source, electrons in sorted(result["terms_e"].items(), key=lambda item: -item[1]):

@@ -410,12 +410,29 @@ def feedback_capacitance(charge_max, swing):
     return number("Q_MAX", charge_max) / number("Delta V_MAX", swing)
 
 
+# SMALL NETWORKS BEHIND A SOURCE
+def network_response(frequency, g, c, injection, output_g, output_c=None, direct=0.0):
+    """Output current of a linear network, output_g V + s output_c V + direct, for a unit current injected
+    with the given weights, where (G + sC) V = injection and G and C hold the currents leaving each node."""
+    frequencies = _frequency(frequency)
+    g, c = np.asarray(g, dtype=float), np.asarray(c, dtype=float)
+    injection, output_g = np.asarray(injection, dtype=float), np.asarray(output_g, dtype=float)
+    output_c = np.zeros(len(g)) if output_c is None else np.asarray(output_c, dtype=float)
+    s = 2j * math.pi * frequencies
+    y = g[None, :, :] + s[:, None, None] * c[None, :, :]
+    right = np.broadcast_to(injection.astype(complex), (len(s), len(g)))[:, :, None]
+    voltages = np.linalg.solve(y, right)[:, :, 0]
+    return voltages @ output_g + s * (voltages @ output_c) + direct
+
+
 # THE CHANNEL AS A LINEAR CIRCUIT
 @dataclasses.dataclass(frozen=True)
 class Noise:
     """A noise source: a current density (A^2/Hz) injected with the given weights at the nodes, or a voltage
-    density (V^2/Hz) at the gate of the input device for the node 'gate'. A corner above zero passes it
-    through a first-order low-pass, as a bias node with its filter capacitor does."""
+    density (V^2/Hz) at the gate of the input device for the node 'gate'. A weight is a number or a function
+    of frequency that returns complex weights, for a source that reaches the nodes through a network of its
+    own. A corner above zero passes it through a first-order low-pass, as a bias node with its filter
+    capacitor does."""
     name: str
     nodes: tuple
     white: float = 0.0
@@ -591,9 +608,12 @@ class Channel:
 
     def gain(self, frequency, source):
         """|output / source|^2 for a noise source."""
-        z = self.impedances(frequency)
+        frequencies = _frequency(frequency)
+        z = self.impedances(frequencies)
         total = np.zeros(len(z), dtype=complex)
         for node, weight in self.injections(source):
+            if callable(weight):
+                weight = weight(frequencies)
             if node == "gate":
                 # a voltage at the gate drives gm into the output node, which leaves it
                 total += -self.gm * weight * z[:, 1]

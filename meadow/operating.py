@@ -217,3 +217,98 @@ def weak_inversion_gm_id(table, *, width, length, vds, vsb, temp):
     if not np.isfinite(ratio[tail]):
         raise TableError(f"{table}: no weak-inversion gm/ID at W = {widths[w]:g} um, L = {lengths[l]:g} um")
     return float(ratio[tail])
+
+
+def unit_at(table, transistor, *, vgs, vds, vsb, temp):
+    """Small-signal figures of one unit (one finger, one stack member) of a design transistor at a bias,
+    blended between tabulated widths as in evaluate."""
+    figures = {}
+    pairs = {}
+    for width, weight in _widths(table, transistor.w):
+        scale = transistor.w / width
+        point = table.point(width=width, length=transistor.l, vgs=vgs, vds=vds, vsb=vsb, temp=temp)
+        for name in (*EXTENSIVE, "vdsat"):
+            pairs.setdefault(name, []).append((weight, point[name] * (scale if name in EXTENSIVE else 1.0)))
+    for name, values in pairs.items():
+        figures[name] = lookup.blend(name, values) if len(values) > 1 else values[0][1]
+    return figures
+
+
+def _drop(table, transistor, current, vgs, vsb, span, temp):
+    """VDS at which a unit at this VGS and VSB carries the current, below span, or None if it cannot."""
+    def current_at(vds):
+        return unit_at(table, transistor, vgs=vgs, vds=vds, vsb=vsb, temp=temp)["id"]
+
+    if vgs <= 0 or span <= 0 or current_at(span) < current:
+        return None
+    low, high = 0.0, span
+    for _ in range(30):
+        middle = (low + high) / 2
+        if current_at(middle) < current:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def stack_units(table, transistor, current, *, span, temp):
+    """Bias and figures of each unit of a series stack that carries the current across span volts, from the
+    drain end: the units nearer the source sit in triode with the small VDS that passes the current, and
+    the drain unit takes the rest. Each entry holds the unit's VGS, VDS and VSB with its table figures."""
+    if transistor.stack < 2:
+        raise TableError(f"{transistor.name} is not a stack")
+    share = current / transistor.fingers
+
+    def chain(vgs):
+        units, below = [], 0.0
+        for _ in range(transistor.stack - 1):
+            vds = _drop(table, transistor, share, vgs - below, below, span - below - 0.05, temp)
+            if vds is None:
+                return None
+            units.append(dict(vgs=vgs - below, vds=vds, vsb=below))
+            below += vds
+        units.append(dict(vgs=vgs - below, vds=span - below, vsb=below))
+        return units[::-1]
+
+    def excess(vgs):
+        units = chain(vgs)
+        if units is None or units[0]["vgs"] <= 0:
+            return -1.0
+        drain = units[0]
+        return unit_at(table, transistor, vgs=drain["vgs"], vds=drain["vds"], vsb=drain["vsb"], temp=temp)["id"] \
+            - share
+
+    low, high = 0.05, span
+    if excess(high) < 0:
+        raise TableError(f"{transistor.name}: no gate voltage passes {current:.3g} A through the stack")
+    for _ in range(30):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    units = chain(high)
+    result = []
+    for unit in units:
+        figures = unit_at(table, transistor, vgs=unit["vgs"], vds=unit["vds"], vsb=unit["vsb"], temp=temp)
+        figures.update({name: figures[name] * transistor.fingers for name in EXTENSIVE})
+        result.append({**unit, **figures})
+    return result
+
+
+def unit_thermal(table, transistor, unit, temp):
+    """Channel noise of one stack unit (A^2/Hz). A saturated unit takes gamma from the noise subgrid; a unit
+    in triode below the subgrid's least VDS takes the long-channel 4kT g_d0 (1 - eta + eta^2/3)/(1 - eta/2),
+    eta = VDS/VDsat, with g_d0 its tabulated output conductance at VDS = 0."""
+    kelvin = equations.kelvin(temp)
+    if unit["vds"] >= float(table.axes["noise_vds"][0]):
+        notes = []
+        vds = _clamp(unit["vds"], table.axes["noise_vds"], "VDS", notes)
+        vsb = _clamp(unit["vsb"], table.axes["noise_vsb"], "VSB", notes)
+        gammas = [(weight, table.noise_at(width=width, length=transistor.l, vgs=unit["vgs"], vds=vds, vsb=vsb,
+                                          temp=temp)["gamma"]) for width, weight in _widths(table, transistor.w)]
+        return equations.parallel_density(unit["gm"], lookup.blend("gamma", gammas), kelvin)
+    origin = unit_at(table, transistor, vgs=unit["vgs"], vds=0.0, vsb=unit["vsb"], temp=temp)["gds"]
+    origin *= transistor.fingers
+    eta = min(unit["vds"] / unit["vdsat"], 1.0)
+    return 4 * equations.BOLTZMANN * kelvin * origin * (1 - eta + eta ** 2 / 3) / (1 - eta / 2)

@@ -175,6 +175,15 @@ def test_closed_form_error_is_reported_where_the_hierarchy_fails():
     assert failed["least"] == "tau2_tau3"
 
 
+def test_closed_form_error_at_the_papers_own_parameters():
+    # tau1/tau2 = 21.5 and tau2/tau3 = 23.9 at 10 fF, yet (4) is 10.1% below the peak of (3)
+    gmn = paper_pair()
+    order = equations.hierarchy(gmn, gmn, 430e-15, 10e-15, 130e-15, 883.34e6)
+    assert order["tau1_tau2"] == pytest.approx(21.5, rel=1e-3)
+    assert order["tau2_tau3"] == pytest.approx(23.9, rel=2e-3)
+    assert order["error"] == pytest.approx(-0.101, abs=0.003)
+
+
 def test_least_ratio_in_both_orders():
     # tau1/tau2 the smaller one: small C_K
     small_ck = equations.hierarchy(3e-7, 3e-7, 50e-15, 10e-15, 130e-15, 10e9)
