@@ -6,10 +6,13 @@ from conftest import ROOT
 from meadow import design, lookup, noise_summary, predict
 from meadow.noise_summary import SummaryError
 
-# cases outside their tolerance, each listed on signoff/pending as meadow:miss:NAME
+# Figures outside their tolerance, listed on signoff/pending as meadow:miss:noise_summary_schematic and
+# meadow:miss:noise_summary_extracted. The schematic's ENC is 7.6% low, because the layer's gain stage has no
+# second pole and misses the peaking from 30 to 100 MHz. After extraction the layer has no allowance on gp, so
+# the booster's share is overstated and the other shares are low.
 LISTED_MISSES = {
-    "schematic": [],
-    "extracted": [],
+    "schematic": ["enc"],
+    "extracted": ["enc", "share_m4", "share_m13", "share_m10"],
 }
 
 
