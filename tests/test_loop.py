@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import tomllib
 
+import numpy
 import pytest
 
 from meadow import loop
@@ -48,6 +49,25 @@ def test_continuation_first_fails():
         loop.logical_lines("+ out in\n")
 
 
+def test_gates_move_to_the_probe_port(root):
+    text, gates = loop.split_gates(read(root), "amp")
+    assert gates == 1
+    assert ".subckt amp_split in out bias vdd vss loop_gate" in text
+    assert "Xn1 fold loop_gate vss vss" in text
+    assert "Xc1 in out sky130_fd_pr__cap_mim_m3_1" in text
+    assert "Xn4 nk out vss vss" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Xn1 fold in vss", "Xn1 fold nx vss"), "no transistor gate on in"),
+    (("Xc1 in out", "Xc1 nx out"), "nothing drives the gates on in"),
+    (("C1 out vss 1.5f", "R1 in vss 10k"), "unexpected element on in"),
+])
+def test_garbled_gate_splits_fail(root, change, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.split_gates(read(root).replace(*change), "amp")
+
+
 def one_pole(gain, pole_hz, frequencies):
     return [(frequency, gain / (1 + 1j * frequency / pole_hz)) for frequency in frequencies]
 
@@ -55,6 +75,16 @@ def one_pole(gain, pole_hz, frequencies):
 def sweep(start, stop, per_decade=40):
     count = int(per_decade * math.log10(stop / start))
     return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def settled(phase, frequency, corner=100):
+    """A phase reached above corner, from zero at DC, so that a sweep from well below corner starts real."""
+    return phase * frequency ** 2 / (frequency ** 2 + corner ** 2)
+
+
+def capacitive(frequencies, resistance=1e3, capacitance=10e-12):
+    """A stable closed-loop output impedance, resistive at DC and capacitive at the top."""
+    return [(frequency, 1 / (1 / resistance + 2j * math.pi * frequency * capacitance)) for frequency in frequencies]
 
 
 def test_margin_of_a_one_pole_loop():
@@ -66,14 +96,14 @@ def test_margin_of_a_one_pole_loop():
 def two_crossings(first_margin, second_margin):
     # |T| falls through one at 1 MHz, rises again and falls through one at 100 MHz
     points = []
-    for frequency in sweep(1e3, 1e9):
+    for frequency in sweep(1, 1e9):
         if frequency < 1e7:
             magnitude = 1e6 / frequency
             phase = -(180 - first_margin)
         else:
             magnitude = 1e8 / frequency
             phase = -(180 - second_margin)
-        points.append((frequency, cmath.rect(magnitude, math.radians(phase))))
+        points.append((frequency, cmath.rect(magnitude, math.radians(settled(phase, frequency)))))
     return points
 
 
@@ -85,7 +115,8 @@ def test_least_margin_is_taken(first, second):
 
 
 def test_margin_just_below_the_row():
-    points = [(frequency, cmath.rect(1e6 / frequency, math.radians(-120.5))) for frequency in sweep(1e3, 1e9)]
+    points = [(frequency, cmath.rect(1e6 / frequency, math.radians(settled(-120.5, frequency))))
+              for frequency in sweep(1, 1e9)]
     margin, _ = loop.phase_margin(points)
     assert margin == pytest.approx(59.5, abs=0.01)
     assert margin < 60
@@ -129,7 +160,7 @@ def conditional_phase(frequency):
 
 
 def test_conditionally_stable_loop_is_judged_by_its_crossover():
-    points = [(f, conditional_loop(f)) for f in sweep(1, 1e10)]
+    points = [(f, conditional_loop(f)) for f in sweep(0.1, 1e10)]
     crossing = solve(lambda f: abs(conditional_loop(f)) - 1, 1e4, 1e7)
     assert min(loop.unwrapped_phase(points)) < -240
     assert conditional_phase(crossing) > -180
@@ -145,43 +176,102 @@ def test_conditionally_stable_loop_is_judged_by_its_crossover():
     assert gain_db == pytest.approx(20 * math.log10(abs(conditional_loop(passage))), abs=0.05)
     assert gain_db == pytest.approx(26.5, abs=0.1)
 
-    lines = loop.figures(points, 1)
+    lines = loop.figures(points, capacitive(sweep(0.1, 1e10)), 1)
     assert f"low_gain_margin_db = {gain_db:.2f}" in lines
     assert f"pm_deg = {margin:.3f}" in lines
 
 
-# an integrator, a right-half-plane pole pair at 10 kHz and a zero pair at 100 kHz
+# a pole at 1 mHz, a right-half-plane pole pair at 10 kHz and a zero pair at 100 kHz
 def rising_loop(frequency):
-    return 1e9 * (1 + 1j * frequency / 1e5) ** 2 / (1j * frequency * (1 - 1j * frequency / 1e4) ** 2)
+    return 1e12 * (1 + 1j * frequency / 1e5) ** 2 / ((1 + 1j * frequency / 1e-3) * (1 - 1j * frequency / 1e4) ** 2)
 
 
 def rising_phase(frequency):
-    return math.degrees(2 * math.atan(frequency / 1e4) + 2 * math.atan(frequency / 1e5)) - 90
+    return math.degrees(2 * math.atan(frequency / 1e4) + 2 * math.atan(frequency / 1e5) - math.atan(frequency / 1e-3))
+
+
+def rising_closed_loop_poles():
+    # (1 + s/p0)(1 - s/p)^2 + K (1 + s/z)^2 in s normalised to 2 pi rad/s
+    opened = numpy.polymul([1 / 1e-3, 1], numpy.polymul([-1 / 1e4, 1], [-1 / 1e4, 1]))
+    forward = 1e12 * numpy.polymul([1 / 1e5, 1], [1 / 1e5, 1])
+    return numpy.roots(numpy.polyadd(opened, forward))
 
 
 def test_phase_risen_past_180_is_refused():
-    points = [(f, rising_loop(f)) for f in sweep(10, 1e10)]
+    points = [(f, rising_loop(f)) for f in sweep(1e-6, 1e10)]
     crossing = solve(lambda f: abs(rising_loop(f)) - 1, 1e6, 1e8)
     assert rising_phase(crossing) > 180
     with pytest.raises(loop.LoopError, match="risen to"):
         loop.phase_margin(points)
 
 
-@pytest.mark.parametrize("phase, margin", [(-119.5, 60.5), (-240, -60), (-600, -420), (179.5, 359.5)])
-def test_margin_at_unwrapped_phases(phase, margin):
-    assert loop.margin_at(phase) == pytest.approx(margin)
+def test_loop_with_an_unstable_opened_loop_is_judged_from_its_turns():
+    points = [(f, rising_loop(f)) for f in sweep(1e-6, 1e10)]
+    crossing = solve(lambda f: abs(rising_loop(f)) - 1, 1e6, 1e8)
+    assert all(pole.real < 0 for pole in rising_closed_loop_poles())
+    assert loop.encirclements(points) == 1
+
+    margin, found, turns = loop.judge(points, capacitive(sweep(1e-6, 1e10)))
+    assert turns == 1
+    assert found == pytest.approx(crossing, rel=2e-3)
+    assert margin == pytest.approx(rising_phase(crossing) - 180, abs=0.2)
+    assert margin == pytest.approx(88.7, abs=0.1)
+    lines = loop.figures(points, capacitive(sweep(1e-6, 1e10)), 2)
+    assert any("2 right-half-plane poles" in line for line in lines)
 
 
-@pytest.mark.parametrize("phase", [180, 190, 620])
-def test_phase_at_or_past_plus_180_is_refused(phase):
+# three poles at 10 mHz, 100 mHz and 1 Hz, zeros at 1 kHz and 10 kHz and a pole at 10 MHz
+def low_poles_loop(frequency):
+    return 1e16 * ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e4)
+                   / ((1 + 1j * frequency / 1e-2) * (1 + 1j * frequency / 0.1) * (1 + 1j * frequency) * (1 + 1j * frequency / 1e7)))
+
+
+def low_poles_phase(frequency):
+    return math.degrees(math.atan(frequency / 1e3) + math.atan(frequency / 1e4) - math.atan(frequency / 1e-2)
+                        - math.atan(frequency / 0.1) - math.atan(frequency) - math.atan(frequency / 1e7))
+
+
+def test_phase_is_unwrapped_from_dc():
+    crossing = solve(lambda f: abs(low_poles_loop(f)) - 1, 1e5, 1e9)
+    assert 0 < low_poles_phase(10) + 360 < 180
+
+    points = [(f, low_poles_loop(f)) for f in sweep(1e-6, 1e10)]
+    margin, found, turns = loop.judge(points, capacitive(sweep(1e-6, 1e10)))
+    assert turns == 0
+    assert found == pytest.approx(crossing, rel=2e-3)
+    assert margin == pytest.approx(180 + low_poles_phase(crossing), abs=0.2)
+
+    # from 10 Hz the phase would read about +96 degrees and reach the crossover past +180
+    with pytest.raises(loop.LoopError, match="does not start low enough"):
+        loop.phase_margin([(f, low_poles_loop(f)) for f in sweep(10, 1e10)])
+
+
+@pytest.mark.parametrize("phase, passes", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False), (180, False)])
+def test_lowest_point_must_be_real_and_positive(phase, passes):
+    points = [(1e-6, cmath.rect(1e6, math.radians(phase))), (1e3, 10), (1e6, 0.1)]
+    if passes:
+        assert loop.unwrapped_phase(points)[0] == pytest.approx(phase)
+    else:
+        with pytest.raises(loop.LoopError, match="real and positive"):
+            loop.phase_margin(points)
+
+
+@pytest.mark.parametrize("phase, turns, margin", [(-119.5, 0, 60.5), (-240, 0, -60), (-600, 0, -420), (179.5, 0, 359.5),
+                                                   (250, 1, 70), (170, 1, -10)])
+def test_margin_at_unwrapped_phases(phase, turns, margin):
+    assert loop.margin_at(phase, turns) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("phase, turns", [(180, 0), (190, 0), (620, 0), (540, 1)])
+def test_phase_at_or_past_the_upper_line_is_refused(phase, turns):
     with pytest.raises(loop.LoopError, match="risen to"):
-        loop.margin_at(phase)
+        loop.margin_at(phase, turns)
 
 
 def two_passages(first_gain, second_gain):
     # the phase dips to -200 degrees near 1 kHz and near 100 kHz, on two plateaus of |T|
     points = []
-    for frequency in sweep(10, 1e9):
+    for frequency in sweep(0.01, 1e9):
         if frequency < 1e4:
             magnitude = first_gain
         elif frequency < 1e6:
@@ -189,7 +279,7 @@ def two_passages(first_gain, second_gain):
         else:
             magnitude = second_gain * 1e6 / frequency
         dipped = 500 < frequency < 2e3 or 5e4 < frequency < 2e5
-        points.append((frequency, cmath.rect(magnitude, math.radians(-200 if dipped else -90))))
+        points.append((frequency, cmath.rect(magnitude, math.radians(-200 if dipped else settled(-90, frequency, 10)))))
     return points
 
 
@@ -205,8 +295,9 @@ def test_least_gain_margin_is_taken(first, second):
 
 @pytest.mark.parametrize("gain, expected", [(1.02, 20 * math.log10(1.02)), (0.98, None)])
 def test_passage_counts_only_above_unity(gain, expected):
-    points = [(frequency, cmath.rect(1e3 if frequency < 100 else gain, math.radians(-200 if frequency > 1e3 else -90)))
-              for frequency in sweep(10, 1e5)]
+    points = [(frequency, cmath.rect(1e3 if frequency < 100 else gain,
+                                     math.radians(-200 if frequency > 1e3 else settled(-90, frequency, 10))))
+              for frequency in sweep(0.01, 1e5)]
     found = loop.low_gain_margin(points)
     if expected is None:
         assert found is None
@@ -215,7 +306,7 @@ def test_passage_counts_only_above_unity(gain, expected):
 
 
 def test_no_passage_prints_a_note_and_no_gain_figure():
-    lines = loop.figures(one_pole(10, 1e6, sweep(1e3, 1e9)), 1)
+    lines = loop.figures(one_pole(10, 1e6, sweep(1e3, 1e9)), capacitive(sweep(1e3, 1e9)), 1)
     assert not any(line.startswith("low_gain_margin") for line in lines)
     assert "=" not in lines[-1]
     assert lines[0] == "drivers = 1"
@@ -236,10 +327,17 @@ def test_garbled_points_fail(points, message):
         loop.low_gain_margin(points)
 
 
+def test_wrdata_columns():
+    points, impedance = loop.read_points("1e3 -1 0 1e3 1e-3 0 1e3 -1e-3 0 1e3 50 -5\n")
+    assert points[0][0] == 1e3
+    assert points[0][1] == pytest.approx(loop.middlebrook((-1, 1e-3), 1e-3))
+    assert impedance == [(1e3, complex(50, -5))]
+
+
 @pytest.mark.parametrize("text", [
-    "1e3 1e3 0 1e3 1 0 1e3 2\n",
-    "1e3 1e3 0 1e3 1 0 1e3 2 0 7\n",
-    "1e3 1e3 0 1e3 1 0 1e3 2 x\n",
+    "1e3 1e3 0 1e3 1 0 1e3 2 0 1e3 5\n",
+    "1e3 1e3 0 1e3 1 0 1e3 2 0 1e3 5 0 7\n",
+    "1e3 1e3 0 1e3 1 0 1e3 2 0 1e3 5 x\n",
 ])
 def test_garbled_wrdata_fails(text):
     with pytest.raises(loop.LoopError, match="unreadable line"):
@@ -247,13 +345,62 @@ def test_garbled_wrdata_fails(text):
 
 
 def test_empty_wrdata_fails():
+    points, impedance = loop.read_points("")
     with pytest.raises(loop.LoopError, match="too few"):
-        loop.phase_margin(loop.read_points(""))
+        loop.judge(points, impedance)
 
 
 def test_no_crossing_fails():
     with pytest.raises(loop.LoopError, match="never crosses"):
-        loop.phase_margin(one_pole(1e6, 1e3, sweep(1e3, 1e4)))
+        loop.phase_margin(one_pole(1e6, 1e3, sweep(1, 1e4)))
+
+
+def test_gain_above_unity_at_the_top_fails():
+    with pytest.raises(loop.LoopError, match="still not below unity"):
+        loop.encirclements(one_pole(1e6, 1e3, sweep(1, 1e4)))
+
+
+# CLOSED LOOP
+def turned(impedance, frequency, poles, zeros):
+    """impedance with right-half-plane poles and zeros in pairs at frequency, as all-pass factors."""
+    allpass = lambda f: (1 + 1j * f / frequency) / (1 - 1j * f / frequency)
+    return [(f, value * allpass(f) ** poles / allpass(f) ** zeros) for f, value in impedance]
+
+
+@pytest.mark.parametrize("poles, zeros, message", [
+    (2, 0, "closed loop has at least 2 right-half-plane poles"),
+    (0, 2, "held at AC ground is unstable"),
+])
+def test_output_impedance_turns_are_counted(poles, zeros, message):
+    frequencies = sweep(1e-6, 1e10)
+    impedance = turned(capacitive(frequencies), 1e5, poles, zeros)
+    assert loop.closed_loop_poles(impedance) == poles - zeros
+    with pytest.raises(loop.LoopError, match=message):
+        loop.judge(one_pole(1e6, 1e3, frequencies), impedance)
+
+
+@pytest.mark.parametrize("capacitance, passes", [(10e-12, True), (1e-12, True), (0.1e-12, False)])
+def test_output_impedance_must_be_capacitive_at_the_top(capacitance, passes):
+    # at 10 GHz the phase is -89.9, -81.0 and -32.1 degrees
+    impedance = capacitive(sweep(1e-6, 1e10), 100, capacitance)
+    if passes:
+        assert loop.closed_loop_poles(impedance) == 0
+    else:
+        with pytest.raises(loop.LoopError, match="cannot be counted"):
+            loop.closed_loop_poles(impedance)
+
+
+def test_output_impedance_off_the_real_axis_at_dc_fails():
+    impedance = [(f, z * cmath.rect(1, math.radians(5))) for f, z in capacitive(sweep(1e-6, 1e10))]
+    with pytest.raises(loop.LoopError, match="output impedance at 1e-06 Hz"):
+        loop.closed_loop_poles(impedance)
+
+
+def test_clockwise_loop_with_a_stable_output_impedance_fails():
+    points = [(f, three_pole_loop(f)) for f in sweep(1, 1e9)]
+    assert loop.encirclements(points) == -1
+    with pytest.raises(loop.LoopError, match="clockwise around -1"):
+        loop.judge(points, capacitive(sweep(1, 1e9)))
 
 
 def test_open_loop_below_unity_fails():
@@ -262,16 +409,14 @@ def test_open_loop_below_unity_fails():
 
 
 # LOOP COMMAND ON THE REFERENCE CELL
-GM, RO, CF, RIN, R2, C2 = 10e-6, 1e9, 100e-15, 1e12, 10e3, 1e-12  # as in loop_reference.spice
+GM, RO, CF, RIN, GK, R2, C2 = 10e-6, 1e9, 100e-15, 1e12, 1e-9, 10e3, 1e-12  # as in loop_reference.spice
 CDET, CLOAD = 100e-15, 30e-15
 
 
 def reference_loop(frequency):
     s = 2j * math.pi * frequency
-    z_in = 1 / (1 / RIN + s * CDET)
-    feedback = z_in / (z_in + 1 / (s * CF))
-    z_load = 1 / (s * CLOAD + 1 / (1 / (s * CF) + z_in))
-    z_out = 1 / (1 / RO + 1 / z_load)
+    feedback = (s * CF + GK) / (s * CF + GK + 1 / RIN + s * CDET)
+    z_out = 1 / (1 / RO + s * CLOAD + s * CF * (1 - feedback))
     return GM * z_out * feedback / (1 + s * R2 * C2)
 
 
@@ -302,8 +447,9 @@ def test_loop_command_on_the_reference_cell(root, tmp_path):
     result = loop_command(root, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert (tmp_path / "loop.sp").read_text() == loop.DECK.format(
-        header=root / "tests" / "cases" / "loop_ideal_models.spice", cell="csa", drive=loop.DRIVE, vdd="3.3",
-        ibias="300", ikrum="20", cdet=f"{CDET:g}", cload=f"{CLOAD:g}")
+        where="the output", header=root / "tests" / "cases" / "loop_ideal_models.spice", cell="csa",
+        port=loop.DRIVE, drive=loop.DRIVE, load="out", vdd="3.3", ibias="300", ikrum="20", cdet=f"{CDET:g}",
+        cload=f"{CLOAD:g}")
 
     printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     assert printed["drivers"] == "2"
