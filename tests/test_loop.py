@@ -469,3 +469,69 @@ def test_loop_command_without_its_inputs_fails(root, tmp_path, netlist, leave_ou
     assert result.returncode != 0
     assert message in result.stderr
     assert "pm_deg" not in result.stdout
+
+
+# LOOP COMMAND ON THE CSA SCHEMATIC
+# The double injection at the gates of M4 opens the loop at another node, so it is a second simulation
+# of the same margin. On the schematic both splits leave the same local loops closed and agree to a few
+# thousandths of a degree, so 1 degree catches a swapped sign or a wrong turn.
+AGREEMENT_DEG = 1.0
+SCHEMATIC_CORNERS = "tt,ff"
+
+
+def csa_project(root, folder, design):
+    """A small project around one design's schematic, with the loop benches and corners of the CSA configuration."""
+    import sys
+
+    sys.path.insert(0, str(root / "tests"))
+    from test_calibration import corner, table
+
+    for subfolder in ("cells", "signoff"):
+        (folder / subfolder).mkdir(parents=True)
+    result = subprocess.run([sys.executable, "-m", "meadow", "netlist", str(design), "-o",
+                             str(folder / "cells" / "csa.spice")], cwd=root, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    limits = tomllib.loads((root / "signoff" / "csa.limits.toml").read_text())
+    benches = tomllib.loads((root / "signoff" / "csa.toml").read_text())["bench"]
+    entries = [table("bench", bench) for bench in benches if bench["name"] in ("loop", "loop_gate")]
+    assert len(entries) == 2
+    corners = [table("corner", entry) for entry in limits["corner"] if entry["name"] in SCHEMATIC_CORNERS.split(",")]
+    cell = {"name": "csa", "schematic": "cells/csa.spice", "ports": "in out ibias ikrum vdd vss"}
+    (folder / "signoff" / "loop.toml").write_text('kind = "analog"\nkit = "sky130"\n\n' + "\n".join(
+        [table("cell", cell), *entries, *corners]))
+
+
+def schematic_margins(root, folder, design, corners, at=None):
+    """{(bench, run): printed figures} from signoff sim of both loop benches on the schematic."""
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    command = ["signoff", "sim", "signoff/loop.toml", "loop", "loop_gate", "--corner", corners, "--schematic",
+               "--samples", "0", "-j", "1", "--out", "build/loop"]
+    if at:
+        command += ["--at", at]
+    settings = dict(os.environ, PYTHONPATH=str(root), MEADOW_DESIGN=str(design))
+    result = subprocess.run(command, cwd=folder, env=settings, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    found = {}
+    for log in (folder / "build" / "loop" / "spec").glob("*/*/command.log"):
+        found[(log.parent.parent.name, log.parent.name)] = dict(
+            re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE))
+    return found
+
+
+@pytest.mark.parametrize("design", ["designs/csa.toml", "tests/cases/csa_half_ck.toml"])
+def test_schematic_margin_agrees_with_the_gate_split(root, tmp_path, design):
+    design = root / design
+    csa_project(root, tmp_path, design)
+    runs = schematic_margins(root, tmp_path, design, SCHEMATIC_CORNERS)
+    runs.update(schematic_margins(root, tmp_path, design, "ff", "cload=6e-14"))
+
+    places = sorted({run for _, run in runs})
+    assert places == ["ff", "ff_cload_6e-14", "tt"], places
+    for place in places:
+        output, gate = runs[("loop", place)], runs[("loop_gate", place)]
+        assert "pm_deg" in output and "pm_deg" in gate, (place, output, gate)
+        assert float(output["pm_deg"]) == pytest.approx(float(gate["pm_deg"]), abs=AGREEMENT_DEG), place
+        assert float(output["fc_mhz"]) == pytest.approx(float(gate["fc_mhz"]), rel=0.01), place
+        assert 0 < float(output["pm_deg"]) < 180
