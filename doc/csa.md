@@ -112,6 +112,25 @@ The 30 mismatch samples at tt give 13.09 to 14.18 mV/ke-, a spread (sigma/mean) 
 
 The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about 7000, and rises back above it near 200 kHz, so the loop is conditionally stable below its crossover. loop.low_gain_margin_db is |T| at the lesser of those passages, so the loop gain would have to fall by about 51 dB there before the loop could oscillate. The supply figures are the gain from vdd to `out`. At 1 kHz it is set by the Krummenacher pair's balance (node K follows vdd through C_K, and the tail-bias leg sees the whole supply step), and at 1 MHz it is only 3.5 to 7.6 dB below unity.
 
+## Loop gain
+
+The loop bench splits `out` between the drains of M6 and M9 and everything that they drive, and takes T by double injection from 1 uHz to 10 GHz. At the lowest frequency T must be real and positive within 1°, as it is at DC for negative feedback, and the command refuses the run otherwise. The phase is unwrapped from there. A third AC run drives `out` with the loop closed, and the unwrapped phase of that output impedance must end at −90° within 10° at 10 GHz. This shows that the closed loop has no right-half-plane poles, on the condition that the cell with `out` held at AC ground is stable (every loop left in it is a local one: the two boosters and the pair's path from `in` through the tail and node K). Nyquist's criterion then gives the opened loop's right-half-plane poles as twice the turns of T around −1, and the margin at each crossover is taken from the line at −180° plus those turns.
+
+With the loop opened at `out`, C_F still couples `in` to `out`, and the Krummenacher network moves `in` further than `out` at low frequency (88 times on the schematic at ff). C_F then acts as a negative capacitance on `out`. The opened loop's lowest pole lies at a few hertz, and whether it falls in the left or the right half-plane turns on that capacitance and on DC conductances of a few picosiemens, so it changes between the schematic and the extracted cell. On the schematic, and on the extracted cell with C_K at half its width, the phase rises from 0° to +85° by 10 Hz and reaches about +250° at the crossover. T turns once around −1 counterclockwise and the closed loop is stable, so the opened loop has two right-half-plane poles and the margin is the phase above +180°. The committed extracted cell has its low pole in the left half-plane, reaches −111.5° at the same crossover, and gets the same margin.
+
+The loop_gate bench repeats the measurement with the gates of M4 split from everything else on `in`, found by connectivity, as a second simulation of the margin. The tests hold both benches to within 1° on the committed schematic and on the half-width C_K schematic at tt, ff, and ff with 60 fF load (tests/cases/csa_half_ck.toml). On the schematic they agree to 0.001°. On the extracted cell the gate split reads 1.7° to 2.6° higher, because wiring capacitance couples nodes on either side of each split, and the output split is the one that gates the row.
+
+| Cell | tt | ss | ff | ff, 60 fF |
+|---|---|---|---|---|
+| committed, extracted, loop | 68.6° at 8.67 MHz | 70.1° at 8.44 MHz | 64.4° at 9.37 MHz | 60.3° at 6.36 MHz |
+| committed, extracted, loop_gate | 71.3° at 8.76 MHz | 72.7° at 8.55 MHz | 67.0° at 9.42 MHz | 62.0° at 6.34 MHz |
+| committed, schematic, loop | 75.8° at 11.22 MHz | | 71.4° at 11.87 MHz | 65.7° at 7.27 MHz |
+| half C_K, extracted, loop | 68.6° at 8.66 MHz | 70.1° at 8.44 MHz | 64.4° at 9.36 MHz | 60.3° at 6.36 MHz |
+| half C_K, extracted, loop_gate | 71.3° at 8.75 MHz | 72.7° at 8.55 MHz | 67.0° at 9.41 MHz | 62.0° at 6.34 MHz |
+| half C_K, schematic, loop | 75.8° at 11.22 MHz | | 71.5° at 11.87 MHz | 65.7° at 7.27 MHz |
+
+The figures come from `signoff sim signoff/csa.toml loop loop_gate --corner C --samples 0` (with `--schematic`, and `--at cload=6e-14` for the last column) at commit 62bfba3. The half-width C_K rows used a copy of the design with C_K at w = 9.5 um, its netlist and layout written to build/ by `python3 -m meadow netlist` and `python3 -m meadow layout`, and a copy of the configuration that points at them. On the schematic the gate split gives the same margins as the output split to the printed digits.
+
 ## Open points
 
 - The ENC row includes the input pad network, which is not built. Without it ENC is 154 e- at ss, which leaves about 30% for the protection against the 200 e- row.
@@ -120,5 +139,6 @@ The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about
 - The undershoot row is met with a small margin at ff, where 3 fF more on the tail gives 2.0%.
 - Supply rejection at 1 MHz is poor (3.5 to 7.6 dB) and has no row.
 - Start-up settles, but takes 177 to 284 us, because C_K slews at I_K/2 from vdd at power-up.
+- loop.low_gain_margin_db depends on where the loop is opened once the opened loop has right-half-plane poles. The extracted cell with C_K at half its width gives 89.5 dB at 8.5 kHz at `out` and 49.3 dB at 218 kHz at the gates of M4.
 - The crossings with swapped passives and the sf and fs corners have not been run, because `signoff sim --at` changes only temperature and supply.
 - The cell misses the 50 um x 50 um stretch rows.
