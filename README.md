@@ -20,7 +20,7 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 
 `make netlist` and `make layout` run the first two steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
 
-The tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). They land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. `python3 -m meadow equations DESIGN` takes `--corner` (a corner of signoff/csa.limits.toml, several with commas, or all), `--tables`, `--schematic` (no wiring or junction allowance) and the input protection as `--rs` (ohm), `--pad-side` and `--input-side` (fF) and `--diode-leakage` (nA). It prints DC gain, GBP, G_Q from (4), from the peak of (3) and from the peak of the linear channel, h1, h2, ENC with each source's share, the undershoot (the κ_g term, and the linear channel's with the tail capacitance C_T) and the recovery time. `python3 -m meadow.benchmark` times one model load against one ngspice run a point, and `python3 -m meadow.benchmark --accuracy` holds lookups between grid points against direct simulations.
+The tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). They land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. `python3 -m meadow equations DESIGN` takes `--corner` (a corner of signoff/csa.limits.toml, several with commas, or all), `--tables`, `--schematic` (no wiring or junction allowance) and the input protection as `--rs` (ohm), `--pad-side` and `--input-side` (fF) and `--diode-leakage` (nA). It prints DC gain, GBP, G_Q from (4), from the peak of (3) and from the peak of the linear channel, the error of (4) against the peak of (3) (closed_form_error_pct), h1, h2, ENC with each source's share, the undershoot (the κ_g term, and the linear channel's with the tail capacitance C_T) and the recovery time. meadow/noise_summary.py runs ngspice's per-device noise summary on the schematic or an extracted netlist and groups it by device of the design, and tests/test_noise_summary.py holds the layer's ENC and the shares of the six largest devices against it at tt. `python3 -m meadow.benchmark` times one model load against one ngspice run a point, and `python3 -m meadow.benchmark --accuracy` holds lookups between grid points against direct simulations.
 
 ## Tools
 
@@ -45,13 +45,14 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cell by nam
 | tran | 1 ke- and 4 ke- pulses, each in its own run, then 10 ke-; the undershoot is the largest fall below the baseline after the peak, over the height | gain_mv_per_ke, peaking_ns, recovery_us, undershoot_pct (1 ke-), undershoot_10ke_pct |
 | leak | output at zero and at 10 nA drawn from `in` | shift_mv |
 | noise | .noise at `out` from 1 Hz to 10 GHz over G_Q from a 1 ke- pulse, without the pad network | output_noise_uv, enc_bare_e |
-| loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py); the phase is unwrapped from 10 Hz and every unity crossing is judged | pm_deg, fc_mhz, low_gain_margin_db and low_gain_margin_mhz (the least loop gain where the phase passes −180° below the crossover) |
+| loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py), from 1 µHz to 10 GHz. T must be real and positive at 1 µHz, and the phase is unwrapped from there. A third run's closed-loop output impedance must show the closed loop stable, and every unity crossing is judged against the line that T's turns around −1 set | pm_deg, fc_mhz, low_gain_margin_db and low_gain_margin_mhz (the least loop gain where the phase passes that line below the crossover) |
+| loop_gate | the same with the gates of M4 split from everything else on `in`, a second simulation of the margin | gates, pm_deg, fc_mhz, low_gain_margin_db, low_gain_margin_mhz |
 | startup | vdd, ibias and ikrum ramped from zero in 10 us | settle_us, final_mv |
 | zout | closed-loop output impedance at 1 MHz, the source impedance for the mux4 crosstalk bench | zout_kohm |
 
 `signoff sim` exits 1 when a row of the bench it ran is not measured, even though the bench itself ran. The noise bench does so today, because it prints enc_bare_e and the enc row waits for the pad network.
 
-No deck names a device, because extraction renumbers them. The vdd gains and the low gain margin feed no row and are printed for the designer. Each deck, and the loop command, is also run by the tests on small reference cells in tests/cases with ideal elements, whose answers follow in closed form from those cells (tests/test_calibration.py for the decks, through `signoff sim`, and tests/test_loop.py for the loop command). The reference currents of every deck must equal ibias_na and ikrum_na of designs/csa.toml. The startup and zout benches feed no row, so `signoff run` skips them and they are run with `signoff sim`.
+No deck names a device, because extraction renumbers them. The vdd gains and the low gain margin feed no row and are printed for the designer. Each deck, and the loop command, is also run by the tests on small reference cells in tests/cases with ideal elements, whose answers follow in closed form from those cells (tests/test_calibration.py for the decks, through `signoff sim`, and tests/test_loop.py for the loop command). The reference currents of every deck must equal ibias_na and ikrum_na of designs/csa.toml. The startup, zout and loop_gate benches feed no row, so `signoff run` skips them and they are run with `signoff sim`.
 
 ## Layout of the repository
 
