@@ -36,6 +36,12 @@ def layout_command(arguments):
         print(f"wrote {arguments.gds}")
 
 
+def allowance_command(arguments):
+    from meadow import allowance
+
+    allowance.command(arguments)
+
+
 def budget_command(arguments):
     from meadow import budget
 
@@ -210,6 +216,14 @@ def main(argv=None):
     command.add_argument("design", nargs="?", default="designs/csa.toml")
     command.set_defaults(run=budget_command)
 
+    command = commands.add_parser("allowance", help="extracted capacitance of each node against [parasitics]")
+    command.add_argument("design")
+    command.add_argument("extracted")
+    command.add_argument("--limits", default="signoff/csa.limits.toml")
+    command.add_argument("--corner", default="tt", help="the corner of the operating point of the junctions")
+    command.add_argument("--work", default="build/allowance", help="folder of the ngspice run")
+    command.set_defaults(run=allowance_command)
+
     command = commands.add_parser("equations", help="figures of a design predicted by the equation layer")
     command.add_argument("design", nargs="?", default="designs/csa.toml")
     command.add_argument("--corner", default="tt", help="a corner of the limits file, several with commas, or all")
@@ -237,7 +251,7 @@ def main(argv=None):
         arguments.run(arguments)
     except (designs.DesignError, pdk.KitError, tables.TableError, equations.EquationError) as error:
         print(f"meadow: {error}", file=sys.stderr)
-        return 2
+        return getattr(error, "status", 2)
     # unreadable or unwritable paths
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
