@@ -135,6 +135,14 @@ def _capacitor(name, table):
 REQUIRED_DEVICES = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11", "m12", "m13", "m14",
                     "mpb", "mpn", "mnb", "mkp", "mkl", "mkd", "mpr", "mr"]
 REQUIRED_CAPACITORS = ["cf", "ck", "ctail", "cref"]
+# matched groups, each with the keys that must agree; a mirror's diode comes first
+MATCHED = [
+    ("input pair", ("m1", "m2"), ("kind", "w", "l", "fingers", "stack")),
+    ("mirror on ibias", ("mpb", "m5", "m12", "mpn", "mpr"), ("kind", "w", "l")),
+    ("mirror on nb", ("mnb", "m10", "m8"), ("kind", "w", "l")),
+    ("mirror on kb", ("mkd", "m13"), ("kind", "w", "l")),
+    ("mirror on ikrum", ("mkp", "mkl", "m14"), ("kind", "w", "l")),
+]
 # nodes of the schematic that a parasitic allowance may name, and cf for the coupling across C_F
 PARASITIC_NODES = ["in", "out", "fold", "tail", "nk", "cf"]
 TABLES = ["design", "device", "capacitor", "parasitics"]
@@ -190,6 +198,14 @@ def load(path):
     extra = sorted(set(devices) - set(REQUIRED_DEVICES)) + sorted(set(capacitors) - set(REQUIRED_CAPACITORS))
     if extra:
         raise DesignError(f"{path}: devices that the schematic has no place for: {', '.join(extra)}")
+
+    for group, names, keys in MATCHED:
+        first = devices[names[0]]
+        for name in names[1:]:
+            for key in keys:
+                if getattr(devices[name], key) != getattr(first, key):
+                    raise DesignError(f"{path}: the {group} must be of equal units, but {first.name} and {name} "
+                                      f"differ in {key} ({getattr(first, key)} and {getattr(devices[name], key)})")
 
     parasitics = data.get("parasitics", {})
     unknown = sorted(set(parasitics) - set(PARASITIC_NODES))

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -16,12 +17,12 @@ def test_hand_count_of_the_first_cut(root):
     assert budget.supply_current(design) == pytest.approx(4.51e-6, rel=1e-3)
 
 
-def test_unequal_units_are_refused(tmp_path, design_text):
-    path = tmp_path / "csa.toml"
-    path.write_text(design_text.replace("[device.m5]\nkind = \"pfet\"\nw = 0.42\nl = 18.0",
-                                        "[device.m5]\nkind = \"pfet\"\nw = 0.42\nl = 16.0"))
-    with pytest.raises(designs.DesignError, match="equal units"):
-        budget.supply_current(designs.load(path))
+def test_unequal_units_are_refused(root):
+    # load refuses this design, so the unequal mirror is built from the loaded one
+    design = designs.load(root / "designs" / "csa.toml")
+    devices = dict(design.devices, m5=dataclasses.replace(design.devices["m5"], l=16.0))
+    with pytest.raises(designs.DesignError, match="m5 does not mirror mpb by equal units"):
+        budget.supply_current(dataclasses.replace(design, devices=devices))
 
 
 def test_benches_use_the_design_references(root):

@@ -57,6 +57,37 @@ BAD_TEXT = {
                          "device m13: 'l' = 8.005 um is not on the 10 nm grid"),
     "capacitor off grid": (with_value("capacitor.ck", "l", "19.001"),
                            "capacitor ck: 'l' = 19.001 um is not on the 10 nm grid"),
+    # matched groups, with either device changed
+    "m1 longer": (with_value("device.m1", "l", "2.0"),
+                  "the input pair must be of equal units, but m1 and m2 differ in l (2.0 and 1.0)"),
+    "m2 longer": (with_value("device.m2", "l", "2.0"),
+                  "the input pair must be of equal units, but m1 and m2 differ in l (1.0 and 2.0)"),
+    "m1 wider": (with_value("device.m1", "w", "0.5"),
+                 "the input pair must be of equal units, but m1 and m2 differ in w (0.5 and 0.42)"),
+    "m2 wider": (with_value("device.m2", "w", "0.5"),
+                 "the input pair must be of equal units, but m1 and m2 differ in w (0.42 and 0.5)"),
+    "m2 with more fingers": (with_value("device.m2", "fingers", "3"),
+                             "the input pair must be of equal units, but m1 and m2 differ in fingers (2 and 3)"),
+    "m1 as a stack": (lambda text: replaced(text, "device.m1", "fingers", "stack = 2"),
+                      "the input pair must be of equal units, but m1 and m2 differ in fingers (1 and 2)"),
+    "m5 shorter": (with_value("device.m5", "l", "16.0"),
+                   "the mirror on ibias must be of equal units, but mpb and m5 differ in l (18.0 and 16.0)"),
+    "mpb shorter": (with_value("device.mpb", "l", "16.0"),
+                    "the mirror on ibias must be of equal units, but mpb and m5 differ in l (16.0 and 18.0)"),
+    "mpr wider": (with_value("device.mpr", "w", "0.5"),
+                  "the mirror on ibias must be of equal units, but mpb and mpr differ in w (0.42 and 0.5)"),
+    "m8 wider": (with_value("device.m8", "w", "0.42"),
+                 "the mirror on nb must be of equal units, but mnb and m8 differ in w (0.6 and 0.42)"),
+    "mnb wider": (with_value("device.mnb", "w", "1.0"),
+                  "the mirror on nb must be of equal units, but mnb and m10 differ in w (1.0 and 0.6)"),
+    "m13 longer": (with_value("device.m13", "l", "10.0"),
+                   "the mirror on kb must be of equal units, but mkd and m13 differ in l (8.0 and 10.0)"),
+    "mkd longer": (with_value("device.mkd", "l", "10.0"),
+                   "the mirror on kb must be of equal units, but mkd and m13 differ in l (10.0 and 8.0)"),
+    "m14 of the other kind": (with_value("device.m14", "kind", '"nfet"'),
+                              "the mirror on ikrum must be of equal units, but mkp and m14 differ in kind (pfet and nfet)"),
+    "mkl wider": (with_value("device.mkl", "w", "0.5"),
+                  "the mirror on ikrum must be of equal units, but mkp and mkl differ in w (0.42 and 0.5)"),
 }
 
 GOOD_TEXT = {
@@ -201,6 +232,13 @@ def test_other_input_that_is_a_directory_stops_in_one_line(arguments, tmp_path, 
     error = capsys.readouterr().err
     one_line(error, f"{tmp_path}: ")
     assert "is a directory" in error.lower()
+
+
+def test_committed_design_loads(root):
+    design = designs.load(root / "designs" / "csa.toml")
+    for group, names, keys in designs.MATCHED:
+        units = {tuple(getattr(design.devices[name], key) for key in keys) for name in names}
+        assert len(units) == 1, group
 
 
 # DESIGNS JUST INSIDE THE LIMITS

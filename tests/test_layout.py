@@ -448,7 +448,8 @@ def test_bulk_other_than_the_supply_is_refused(design, tmp_path):
 
 def test_loaded_design_that_layout_cannot_draw_is_refused(tmp_path, design_text):
     path = tmp_path / "csa.toml"
-    path.write_text(edited(design_text, "device.m1", "kind", "\"pfet\""))
+    # both pair devices, since load refuses a pair of two kinds
+    path.write_text(edited(edited(design_text, "device.m1", "kind", "\"pfet\""), "device.m2", "kind", "\"pfet\""))
     loaded = designs.load(path)
     with pytest.raises(layout.LayoutError, match="device m1: bulk must be vdd"):
         layout.write_tcl(loaded, tmp_path / "csa.tcl", tmp_path / "csa.gds")
