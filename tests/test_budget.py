@@ -9,12 +9,13 @@ from meadow import budget
 from meadow import design as designs
 
 
-def test_hand_count_of_the_first_cut(root):
+def test_hand_count_by_units(root):
+    # the total is held against ngspice's op of the design and of a resized copy in test_predict.py
     design = designs.load(root / "designs" / "csa.toml")
     parts = budget.branches(design)
-    assert parts["m5"] == pytest.approx(12 * 300e-9)
+    assert parts["m5"] == pytest.approx(design.devices["m5"].fingers * design.ibias_na * 1e-9)
+    assert parts["m12"] == pytest.approx(design.ibias_na * 1e-9 / design.devices["m12"].stack)
     assert parts["m3"] == pytest.approx(design.ikrum_na * 1e-9 / 2)
-    assert budget.supply_current(design) == pytest.approx(4.51e-6, rel=1e-3)
 
 
 def test_unequal_units_are_refused(root):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -122,13 +123,76 @@ def test_bad_parasitics_are_refused(tmp_path, design_tables, design_text):
 
 
 # OPERATING POINT
-def test_operating_point_against_the_device_listing(design_tables, root):
-    # doc/csa.md gives in at 0.787 V and the folding node at 2.192 V from ngspice's op at tt
+SIMULATED_NETS = {"in": "in", "out": "out", "vref": "xdut.vref", "fold": "xdut.fold", "tail": "xdut.tail",
+                  "nk": "xdut.nk", "gp": "xdut.gp", "nc": "xdut.nc", "gn": "xdut.gn"}
+# About twice the worst distance seen on the committed design and the resized copy: 0.6 mV on in, 2.3 on fold,
+# 1.7 on nc, 3.4 on gp and gn, 6.9 on vref, 12.8 on the tail, 28 on out and 56 on nk. The solver sets out at
+# V_REF, while the pair settles it about 20 mV lower, and takes nk from M3's VGS alone.
+NODE_TOLERANCE = {"in": 0.005, "fold": 0.005, "nc": 0.005, "gp": 0.01, "gn": 0.01, "vref": 0.015, "tail": 0.025,
+                  "out": 0.05, "nk": 0.1}
+
+
+def resized(design):
+    """M4 with six fingers of 0.5 um, M7 twice as wide and a shorter replica diode, which move in, the folding
+    node and V_REF."""
+    changes = {"m4": {"fingers": 6, "l": 0.5}, "m7": {"w": 2.0}, "mr": {"l": 12.0}}
+    devices = {name: dataclasses.replace(device, **changes.get(name, {})) for name, device in design.devices.items()}
+    return dataclasses.replace(design, devices=devices)
+
+
+@pytest.fixture(params=["committed", "resized"])
+def tested_design(request, root):
+    committed = design.load(root / "designs" / "csa.toml")
+    return committed if request.param == "committed" else resized(committed)
+
+
+def simulated_point(tested, folder):
+    """Node voltages, M4's gm/ID and the supply current from ngspice's op of the design at tt."""
+    import jinja2
+
+    from meadow import netlist, pdk
+
+    kit = pdk.kit()
+    (folder / "csa.spice").write_text(netlist.render(tested, "tests/test_predict.py"))
+    paths = [f"m.xdut.{instance.lower()}.m{kit.model('nfet')}" for instance in tested.devices["m4"].instances()]
+    template = jinja2.Template((ROOT / "tests" / "cases" / "csa_operating_point.sp.j2").read_text())
+    (folder / "op.sp").write_text(template.render(library=kit.library_path(), cells=folder / "csa.spice",
+                                                  cell=tested.cell, ibias=f"{tested.ibias_na:g}n",
+                                                  ikrum=f"{tested.ikrum_na:g}n", nets=SIMULATED_NETS.values(),
+                                                  paths=paths))
+    (folder / ".spiceinit").write_text("\n".join([*kit.init, "set num_threads=1"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.M))
+    wanted = [f"v({net})" for net in SIMULATED_NETS.values()] + ["i(vdd)"]
+    wanted += [f"@{path}[{name}]" for path in paths for name in ("gm", "id")]
+    missing = [name for name in wanted if name not in printed]
+    assert not missing, f"ngspice printed no {missing}: " + result.stdout + result.stderr
+    nodes = {node: float(printed[f"v({net})"]) for node, net in SIMULATED_NETS.items()}
+    gm = sum(float(printed[f"@{path}[gm]"]) for path in paths)
+    current = sum(float(printed[f"@{path}[id]"]) for path in paths)
+    return nodes, gm / current, -float(printed["i(vdd)"])
+
+
+def test_operating_point_against_ngspice(tested_design, design_tables, tmp_path, root):
     nfet, pfet = lookup.load("nfet", "tt", design_tables), lookup.load("pfet", "tt", design_tables)
-    point = operating.solve(design.load(root / "designs" / "csa.toml"), nfet, pfet, vdd=3.3, temp=27)
-    assert point.nodes["in"] == pytest.approx(0.787, abs=0.01)
-    assert point.nodes["fold"] == pytest.approx(2.192, abs=0.02)
-    assert point.devices["m4"].gm_id == pytest.approx(18.0, rel=0.03)
+    nodes, gm_id, supply = simulated_point(tested_design, tmp_path)
+    point = operating.solve(tested_design, nfet, pfet, vdd=3.3, temp=27)
+    for node, tolerance in NODE_TOLERANCE.items():
+        assert point.nodes[node] == pytest.approx(nodes[node], abs=tolerance), node
+    assert point.devices["m4"].gm_id == pytest.approx(gm_id, rel=0.03)
+    # the hand count leaves out the mirrors' channel-length modulation
+    assert budget.supply_current(tested_design) == pytest.approx(supply, rel=0.05)
+
+
+def test_resized_copy_moves_the_operating_point(design_tables, root):
+    nfet, pfet = lookup.load("nfet", "tt", design_tables), lookup.load("pfet", "tt", design_tables)
+    committed = design.load(root / "designs" / "csa.toml")
+    before = operating.solve(committed, nfet, pfet, vdd=3.3, temp=27).nodes
+    after = operating.solve(resized(committed), nfet, pfet, vdd=3.3, temp=27).nodes
+    # each shift well past the tolerance above
+    for node, least in (("in", 0.1), ("fold", 0.015), ("vref", 0.05)):
+        assert abs(after[node] - before[node]) > least, node
 
 
 def test_least_margin_in_both_orders():
