@@ -65,6 +65,8 @@ The same listing at ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C (at 3.0 
 
 The extraction of `signoff run` gives 14.2 fF of wiring on the folding node, 7.8 fF on `out`, 9.7 fF on `in` and 4.0 fF on the tail. The in-to-out coupling is 1.01 fF, part of which lies inside the kit's C_F cell itself, and it adds to C_F. designs/csa.toml carries these, with the junctions, as the [parasitics] allowances of the equation layer.
 
+`python3 -m meadow allowance designs/csa.toml build/extracted/csa.spice` holds each allowance against the netlist that `signoff extract signoff/csa.toml csa` writes. It sums the extracted capacitors on each node, with the in-out coupling as cf, and adds the drain and source junctions that ngspice gives the extracted transistors in one op run of the cell at tt with its references. This is how the allowances were made, so the check reads them in their own terms. A node fails when it carries more than its allowance, or less by more than 5% of it (0.1 fF on a small node). At commit fa369c0 it gave 10.18 fF on `in`, 9.62 on `out`, 20.57 on the folding node, 4.98 on the tail (4.03 wiring, 0.95 junctions), 127.94 on node K and 1.01 for the coupling, so the allowances of `out` and node K were raised from 9.6 and 127.9 fF to 9.7 and 128.0 fF. The tail agrees within 0.1% with a second count, Magic's own extraction of the flattened cell for the wiring and a separate ngspice run of the five tail diffusions at 0.35 V for the junctions. Note that the gm/ID tables already hold the gate-edge part of each junction, about 8% of a 0.42 um diffusion's, so that part is counted twice. The planted fault long_tail draws the tail's met3 track 40 um longer, which adds 3.7 fF, and the check fails on it with 8.66 fF on the tail.
+
 ## Tail of the pair
 
 In the first cut M13 stood in a row of its own above the input block, and the tail reached it up the left bus beside the trunks of node K, vdd, V_REF and vss. The extraction put 21.2 fF of wiring on the tail. The tail follows the output through M2, and while the output returns at I_K/(2 C_F) the tail's capacitance takes about C_T/(2 C_F) of I_K from the pair. That charge rings in the Krummenacher loop and pulls the output below its baseline after the return.
