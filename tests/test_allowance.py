@@ -167,6 +167,15 @@ def test_transistors_without_the_ports_fail(tmp_path, design_text, monkeypatch, 
     assert code == 2 and "the subcircuit lacks the ports ikrum" in one_line(error)
 
 
+def test_failed_simulation_fails(tmp_path, design_text, monkeypatch, capsys):
+    # no model bin of the kit takes a 0.1 um wide device
+    path = variant(tmp_path, lambda text: text.replace(
+        "Cw8", "X1 tail vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.1 l=1\nCw8"))
+    code, output, error = check(design_with(design_text, tmp_path), path, tmp_path, monkeypatch, capsys)
+    assert code == 2 and output == ""
+    assert "ngspice failed on" in one_line(error)
+
+
 def test_command_line_exit_codes(tmp_path, design_text):
     design = design_with(design_text, tmp_path, tail=2.99)
     result = subprocess.run([sys.executable, "-m", "meadow", "allowance", str(design), str(SMALL)], cwd=ROOT,
