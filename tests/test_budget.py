@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -8,20 +9,21 @@ from meadow import budget
 from meadow import design as designs
 
 
-def test_hand_count_of_the_first_cut(root):
+def test_hand_count_by_units(root):
+    # the total is held against ngspice's op of the design and of a resized copy in test_predict.py
     design = designs.load(root / "designs" / "csa.toml")
     parts = budget.branches(design)
-    assert parts["m5"] == pytest.approx(12 * 300e-9)
+    assert parts["m5"] == pytest.approx(design.devices["m5"].fingers * design.ibias_na * 1e-9)
+    assert parts["m12"] == pytest.approx(design.ibias_na * 1e-9 / design.devices["m12"].stack)
     assert parts["m3"] == pytest.approx(design.ikrum_na * 1e-9 / 2)
-    assert budget.supply_current(design) == pytest.approx(4.51e-6, rel=1e-3)
 
 
-def test_unequal_units_are_refused(tmp_path, design_text):
-    path = tmp_path / "csa.toml"
-    path.write_text(design_text.replace("[device.m5]\nkind = \"pfet\"\nw = 0.42\nl = 18.0",
-                                        "[device.m5]\nkind = \"pfet\"\nw = 0.42\nl = 16.0"))
-    with pytest.raises(designs.DesignError, match="equal units"):
-        budget.supply_current(designs.load(path))
+def test_unequal_units_are_refused(root):
+    # load refuses this design, so the unequal mirror is built from the loaded one
+    design = designs.load(root / "designs" / "csa.toml")
+    devices = dict(design.devices, m5=dataclasses.replace(design.devices["m5"], l=16.0))
+    with pytest.raises(designs.DesignError, match="m5 does not mirror mpb by equal units"):
+        budget.supply_current(dataclasses.replace(design, devices=devices))
 
 
 def test_benches_use_the_design_references(root):
