@@ -144,7 +144,7 @@ MATCHED = [
     ("mirror on ikrum", ("mkp", "mkl", "m14"), ("kind", "w", "l")),
 ]
 # nodes of the schematic that a parasitic allowance may name, and cf for the coupling across C_F
-PARASITIC_NODES = ["in", "out", "fold", "tail", "nk", "cf"]
+PARASITIC_NODES = ["in", "out", "fold", "gp", "nb", "tail", "nk", "cf"]
 TABLES = ["design", "device", "capacitor", "parasitics"]
 DESIGN_KEYS = ["cell", "cdet_ff", "ibias_na", "ikrum_na"]
 

@@ -13,7 +13,7 @@ from meadow import layout
 
 SMALL = ROOT / "tests" / "cases" / "allowance" / "small.spice"
 # node totals of the small cell in fF
-SMALL_TOTALS = {"in": 7.0, "out": 7.0, "fold": 14.0, "tail": 3.0, "nk": 101.0, "cf": 1.0}
+SMALL_TOTALS = {"in": 7.0, "out": 7.0, "fold": 14.0, "gp": 4.0, "nb": 6.0, "tail": 3.0, "nk": 101.0, "cf": 1.0}
 
 
 def design_with(text, tmp_path, **values):
@@ -119,13 +119,13 @@ BAD_NETLISTS = {
                     "no net out"),
     "garbled value": (lambda text: text.replace("tail vss 2.0e-15", "tail vss 2.0x-15"), ":11: unreadable capacitance: Cw6 tail vss"),
     "garbled line": (lambda text: text.replace("Cw8 nk vdd", "Cw8 nk vdd 3e-15 extra"), ":14: unreadable line"),
-    "stray word": (lambda text: text.replace(".ends csa", "capacitance 3\n.ends csa"), ":15: unreadable line"),
+    "stray word": (lambda text: text.replace(".ends csa", "capacitance 3\n.ends csa"), ":17: unreadable line"),
     "unknown device": (lambda text: text.replace("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po"),
                        ":4: a device that the check does not know"),
     "garbled parameter": (lambda text: text.replace("l=2 w=2", "l=2 w=two"), ":4: unreadable value of w"),
     "other cell": (lambda text: text.replace(".subckt csa", ".subckt mux4"), "subcircuit 'mux4' is not the cell csa"),
     "no ends": (lambda text: text.replace(".ends csa\n", ""), "subcircuit csa has no .ends"),
-    "line outside": (lambda text: text + "Cw9 in vss 1e-15\n", ":16: unreadable line outside the subcircuit"),
+    "line outside": (lambda text: text + "Cw9 in vss 1e-15\n", ":18: unreadable line outside the subcircuit"),
     "empty": (lambda text: "* nothing\n", "no subcircuit csa"),
 }
 

@@ -8,11 +8,11 @@ from meadow.noise_summary import SummaryError
 
 # Figures outside their tolerance, listed on signoff/pending as meadow:miss:noise_summary_schematic and
 # meadow:miss:noise_summary_extracted. The schematic's ENC is 7.6% low, because the layer's gain stage has no
-# second pole and misses the peaking from 30 to 100 MHz. After extraction the layer has no allowance on gp, so
-# the booster's share is overstated and the other shares are low.
+# second pole and misses the peaking from 30 to 100 MHz. After extraction M4's share is 4.8 points high and
+# M13's 2.7 points low, with the total within 0.4%.
 LISTED_MISSES = {
     "schematic": ["enc"],
-    "extracted": ["enc", "share_m4", "share_m13", "share_m10"],
+    "extracted": ["share_m4"],
 }
 
 
