@@ -26,6 +26,8 @@ let settle = 300u
 let turn = 0.75
 let drift_bound_pct = 0.1
 set spans = ( 4u 16u 64u )
+* meas keeps seven digits of its result, about 1 uV on the output, so every measure reads the output
+* against its value at the operating point.
 alterparam settle = $&settle
 
 * 1 KE-
@@ -35,14 +37,14 @@ foreach span $spans
   reset
   let stop = settle + $span
   let early = settle - $span
-  let base_from = settle - 50n
   tran 1u $&stop
-  meas tran base1 avg v(out) from=$&base_from to=$&settle
-  meas tran early1 find v(out) at=$&early
-  meas tran peak1 max v(out) from=$&settle to=$&stop
-  meas tran tpeak1 max_at v(out) from=$&settle to=$&stop
-  meas tran low1 min v(out) from=tpeak1 to=$&stop
-  meas tran tlow1 min_at v(out) from=tpeak1 to=$&stop
+  let shift = v(out) - v(out)[0]
+  meas tran base1 find shift at=$&settle
+  meas tran early1 find shift at=$&early
+  meas tran peak1 max shift from=$&settle to=$&stop
+  meas tran tpeak1 max_at shift from=$&settle to=$&stop
+  meas tran low1 min shift from=tpeak1 to=$&stop
+  meas tran tlow1 min_at shift from=tpeak1 to=$&stop
   let span1 = $span
   let turned = settle + turn * $span
   if low1 < base1
@@ -53,6 +55,8 @@ foreach span $spans
   end
 end
 let height1 = peak1 - base1
+* A pulse that does not rise above its baseline voids the run through this division
+let rise1 = 1 / (height1 gt 0)
 let drift_1ke_pct = (base1 - early1) * 100 / height1
 let window_1ke_us = span1 * 1e6
 echo "drift_1ke_pct = $&drift_1ke_pct"
@@ -74,13 +78,14 @@ alterparam electrons = 4000
 reset
 let stop = settle + 4u
 let early = settle - 4u
-let base_from = settle - 50n
 tran 1u $&stop
-meas tran base4 avg v(out) from=$&base_from to=$&settle
-meas tran early4 find v(out) at=$&early
-meas tran peak4 max v(out) from=$&settle to=$&stop
-meas tran tpeak4 max_at v(out) from=$&settle to=$&stop
+let shift = v(out) - v(out)[0]
+meas tran base4 find shift at=$&settle
+meas tran early4 find shift at=$&early
+meas tran peak4 max shift from=$&settle to=$&stop
+meas tran tpeak4 max_at shift from=$&settle to=$&stop
 let height4 = peak4 - base4
+let rise4 = 1 / (height4 gt 0)
 let drift_4ke_pct = (base4 - early4) * 100 / $height1
 let gain_mv_per_ke = (height4 - $height1) * 1e3 / 3
 let peaking_ns = (tpeak4 - settle) * 1e9
@@ -97,18 +102,18 @@ foreach span $spans
   reset
   let stop = settle + $span
   let early = settle - $span
-  let base_from = settle - 50n
   tran 1u $&stop
-  meas tran base10 avg v(out) from=$&base_from to=$&settle
-  meas tran early10 find v(out) at=$&early
-  meas tran peak10 max v(out) from=$&settle to=$&stop
-  meas tran tpeak10 max_at v(out) from=$&settle to=$&stop
-  meas tran low10 min v(out) from=tpeak10 to=$&stop
-  meas tran tlow10 min_at v(out) from=tpeak10 to=$&stop
+  let shift = v(out) - v(out)[0]
+  meas tran base10 find shift at=$&settle
+  meas tran early10 find shift at=$&early
+  meas tran peak10 max shift from=$&settle to=$&stop
+  meas tran tpeak10 max_at shift from=$&settle to=$&stop
+  meas tran low10 min shift from=tpeak10 to=$&stop
+  meas tran tlow10 min_at shift from=tpeak10 to=$&stop
   let span10 = $span
   let turned = settle + turn * $span
   let band = 0.01 * (peak10 - base10)
-  let final = v(out)[length(v(out)) - 1]
+  let final = shift[length(shift) - 1]
   set found10 = 0
   set settled10 = 0
   if low10 < base10
@@ -125,6 +130,8 @@ foreach span $spans
     end
   end
 end
+let height10 = peak10 - base10
+let rise10 = 1 / (height10 gt 0)
 let drift_10ke_pct = (base10 - early10) * 100 / $height1
 let window_10ke_us = span10 * 1e6
 echo "drift_10ke_pct = $&drift_10ke_pct"
@@ -135,14 +142,14 @@ else
   if abs(drift_10ke_pct) > drift_bound_pct
     echo "undershoot_10ke_pct left out: the baseline before 10 ke- drifts by more than 0.1% of the 1 ke- height"
   else
-    let undershoot_10ke_pct = (base10 - low10) * 100 / (peak10 - base10)
+    let undershoot_10ke_pct = (base10 - low10) * 100 / height10
     echo "undershoot_10ke_pct = $&undershoot_10ke_pct"
   end
 end
 if $settled10 = 0
   echo "recovery_us left out: the output after 10 ke- is outside the 1% band at the end of 64 us"
 else
-  let error = abs(v(out) - base10) - band
+  let error = abs(shift - base10) - band
   meas tran exit10 when error=0 fall=last from=$&settle to=$&stop
   let recovery_us = (exit10 - settle) * 1e6
   echo "recovery_us = $&recovery_us"

@@ -14,7 +14,7 @@ ELECTRON = 1.602177e-19
 BOLTZMANN = 1.380649e-23
 CORNER = "tt"
 
-# The charge of every deck arrives as a 1 ns trapezoid starting at 100 ns, whose centroid is 0.55 ns later.
+# The charge of every deck arrives as a 1 ns trapezoid, whose centroid is 0.55 ns after its start.
 CENTROID = 0.55e-9
 
 # INTEGRATOR REFERENCE
@@ -29,6 +29,21 @@ BIAS_CURRENTS = 300e-9 + 20e-9  # ib and ik of the decks, drawn from vdd through
 SHAPER_CAP = 10e-15
 SHAPER_TAU = 100e-9
 
+# SLOW TAIL REFERENCE
+TAIL_CAP = 1e-15
+FAST_TAU = 300e-9
+SLOW_TAU = 8e-6
+TAIL_SHARE = 0.006
+
+# DRIFTING BASELINE REFERENCE
+DRIFT_BOUND_PCT = 0.1  # a tenth of the 1% undershoot row
+DRIFT_RAMP = "pwl(0 0 1 1)"
+
+# The tran deck judges the undershoot over the first of these spans in which the return crosses its baseline
+# and reaches its least value within the first three quarters of the span.
+SPANS = (4e-6, 16e-6, 64e-6)
+TURN = 0.75
+
 # FOLLOWER REFERENCE
 LAG_TAU = 10e-6
 OUTPUT_RES = 100e3
@@ -37,6 +52,9 @@ RAMP = 10e-6
 
 class SimulationFailed(Exception):
     pass
+
+
+ABSENT = None  # an expected figure that the deck must leave out
 
 
 # CONFIGURATION
@@ -125,10 +143,16 @@ def read_figures(log, names):
 
 
 def misses(figures, expected):
-    """Expected figures that are missing, or printed at least once outside their tolerance."""
+    """Expected figures that are missing, or printed at least once outside their tolerance, and figures
+    expected to be left out that are printed."""
     found = []
-    for name, (value, tolerance) in expected.items():
+    for name, expectation in expected.items():
         printed = figures.get(name, [])
+        if expectation is ABSENT:
+            if printed:
+                found.append(name)
+            continue
+        value, tolerance = expectation
         if not printed or any(not math.isfinite(item) or abs(item - value) > tolerance for item in printed):
             found.append(name)
     return found
@@ -148,10 +172,11 @@ def describe(figures, expected):
 def run(tmp_path_factory):
     logs = {}
 
-    def run_bench(bench, reference):
-        if (bench, reference) not in logs:
-            logs[bench, reference] = simulate(tmp_path_factory.mktemp(f"{bench}_{reference}"), bench, reference)
-        return logs[bench, reference]
+    def run_bench(bench, reference, cell=None):
+        if (bench, reference, cell) not in logs:
+            logs[bench, reference, cell] = simulate(tmp_path_factory.mktemp(f"{bench}_{reference}"), bench, reference,
+                                                    cell=cell)
+        return logs[bench, reference, cell]
 
     return run_bench
 
@@ -229,6 +254,72 @@ def shaper_pulse():
             low * SHAPER_TAU + CENTROID)
 
 
+def bisect(function, low, high):
+    """Root of function between low and high, where it changes sign."""
+    assert (function(low) > 0) != (function(high) > 0), "no sign change to bisect"
+    for _ in range(200):
+        middle = (low + high) / 2
+        if (function(middle) > 0) == (function(low) > 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def tail_shape(time):
+    """A charge step Q / C on cint through CR-RC of the fast constant, less a share k of CR-RC of the slow one:
+    out / (Q / C) = (t / tf) exp(-t / tf) - k (t / ts) exp(-t / ts)."""
+    return (time / FAST_TAU * math.exp(-time / FAST_TAU)
+            - TAIL_SHARE * time / SLOW_TAU * math.exp(-time / SLOW_TAU))
+
+
+def tail_slope(time):
+    return ((1 - time / FAST_TAU) * math.exp(-time / FAST_TAU) / FAST_TAU
+            - TAIL_SHARE * (1 - time / SLOW_TAU) * math.exp(-time / SLOW_TAU) / SLOW_TAU)
+
+
+def tail_pulse():
+    """Peak, crossing, least value and 1% exit of the slow-tail reference, times from the start of the charge.
+
+    The peak lies between tf / 2 and tf, the return crosses the baseline after 2 us, and the least value lies
+    near ts. The tail is smaller than the 1% band, so the last exit from the band is on the fast return.
+    """
+    peak_time = bisect(tail_slope, FAST_TAU / 2, FAST_TAU)
+    height = tail_shape(peak_time)
+    crossing = bisect(tail_shape, FAST_TAU, SLOW_TAU)
+    low_time = bisect(tail_slope, crossing, 3 * SLOW_TAU)
+    undershoot = -tail_shape(low_time) / height
+    assert undershoot < 0.01
+    recovery = bisect(lambda time: tail_shape(time) - 0.01 * height, peak_time, crossing)
+    return (ELECTRON / TAIL_CAP * height, peak_time + CENTROID, crossing + CENTROID, low_time + CENTROID, undershoot,
+            recovery + CENTROID)
+
+
+def judged_span(crossing, low_time):
+    """The first span of the deck whose window holds the crossing and whose first three quarters hold the least value."""
+    for span in SPANS:
+        if crossing < span and low_time < TURN * span:
+            return span
+    return None
+
+
+def drift_slope(fraction):
+    """Ramp of the drifting baseline, in V/s, that drifts by a fraction of the bound over the first span.
+
+    The baseline is the output when the pulse starts, and the drift is its change over the span before that.
+    The 1 ke- height is the shaper's peak plus the ramp's rise from the pulse start to the peak.
+    """
+    volts_per_electron, peaking, _, _ = shaper_pulse()
+    height = volts_per_electron * 1000
+    drift = fraction * DRIFT_BOUND_PCT / 100
+    return drift * height / (SPANS[0] - drift * peaking)
+
+
+def drifting_cell(fraction):
+    slope = drift_slope(fraction)
+    return plant((REFERENCES / "drifting_baseline.spice").read_text(), DRIFT_RAMP, f"pwl(0 0 1 {slope:.9g})")
+
+
 def relative(value, fraction):
     return value, abs(value) * fraction
 
@@ -248,18 +339,42 @@ def expected_ac():
 
 
 def expected_tran_integrator():
-    """Peak time is held to 1 ns, the largest step of the 1 ke- and 4 ke- runs."""
+    """Peak time is held to 1 ns, the largest step near the peak. The output never falls below its baseline,
+    so the deck tries every span and prints no undershoot."""
     volts_per_electron, peaking, recovery = integrator_pulse()
     return {"gain_mv_per_ke": relative(volts_per_electron * 1e6, 0.01), "peaking_ns": (peaking * 1e9, 1.0),
-            "recovery_us": relative(recovery * 1e6, 0.01), "undershoot_pct": (0.0, 0.1),
-            "undershoot_10ke_pct": (0.0, 0.1)}
+            "recovery_us": relative(recovery * 1e6, 0.01), "undershoot_pct": ABSENT, "undershoot_10ke_pct": ABSENT,
+            "window_1ke_us": (SPANS[-1] * 1e6, 1e-3), "window_10ke_us": (SPANS[-1] * 1e6, 1e-3),
+            "drift_1ke_pct": (0.0, 1e-3), "drift_10ke_pct": (0.0, 1e-3)}
 
 
 def expected_tran_shaper():
     volts_per_electron, peaking, undershoot, recovery = shaper_pulse()
     return {"gain_mv_per_ke": relative(volts_per_electron * 1e6, 0.01), "peaking_ns": (peaking * 1e9, 1.0),
             "recovery_us": relative(recovery * 1e6, 0.01), "undershoot_pct": relative(undershoot * 100, 0.01),
-            "undershoot_10ke_pct": relative(undershoot * 100, 0.01)}
+            "undershoot_10ke_pct": relative(undershoot * 100, 0.01), "window_1ke_us": (SPANS[0] * 1e6, 1e-3),
+            "drift_1ke_pct": (0.0, 1e-3)}
+
+
+def expected_tran_slow_tail():
+    """Peak time is held to 1 ns, and the undershoot to 1% of itself, about 0.006% of the height."""
+    volts_per_electron, peaking, crossing, low_time, undershoot, recovery = tail_pulse()
+    span = judged_span(crossing, low_time)
+    assert crossing > 2e-6 and span == SPANS[1]
+    return {"gain_mv_per_ke": relative(volts_per_electron * 1e6, 0.01), "peaking_ns": (peaking * 1e9, 1.0),
+            "recovery_us": relative(recovery * 1e6, 0.01), "undershoot_pct": relative(undershoot * 100, 0.01),
+            "undershoot_10ke_pct": relative(undershoot * 100, 0.01), "window_1ke_us": (span * 1e6, 1e-3),
+            "window_10ke_us": (span * 1e6, 1e-3), "drift_1ke_pct": (0.0, 1e-3)}
+
+
+def expected_tran_drift(fraction):
+    """The ramp drifts by the same voltage over each span, so every drift figure is the same share of the
+    1 ke- height. Within the bound the shaper's own undershoot comes out, and past it none is printed."""
+    _, _, undershoot, _ = shaper_pulse()
+    drift = relative(fraction * DRIFT_BOUND_PCT, 0.002)
+    figure = relative(undershoot * 100, 0.01) if fraction <= 1 else ABSENT
+    return {"drift_1ke_pct": drift, "drift_4ke_pct": drift, "drift_10ke_pct": drift,
+            "undershoot_pct": figure, "undershoot_10ke_pct": figure, "window_1ke_us": (SPANS[0] * 1e6, 1e-3)}
 
 
 def expected_leak():
@@ -293,11 +408,17 @@ def expected_startup():
     return {"settle_us": relative(settle * 1e6, 0.01), "final_mv": (0.0, 0.01)}
 
 
+DRIFT_INSIDE = 0.98
+DRIFT_PAST = 1.02
+
 CALIBRATIONS = {
     "op": ("integrator", expected_op),
     "ac": ("integrator", expected_ac),
     "tran": ("integrator", expected_tran_integrator),
     "tran_shaper": ("shaper", expected_tran_shaper),
+    "tran_slow_tail": ("slow_tail", expected_tran_slow_tail),
+    "tran_drift_inside": ("drifting_baseline", lambda: expected_tran_drift(DRIFT_INSIDE)),
+    "tran_drift_past": ("drifting_baseline", lambda: expected_tran_drift(DRIFT_PAST)),
     "leak": ("integrator", expected_leak),
     "noise": ("integrator", expected_noise),
     "zout": ("follower", expected_zout),
@@ -305,8 +426,26 @@ CALIBRATIONS = {
 }
 
 
+# Cells that a case plants into its reference before the run
+CELLS = {
+    "tran_drift_inside": lambda: drifting_cell(DRIFT_INSIDE),
+    "tran_drift_past": lambda: drifting_cell(DRIFT_PAST),
+}
+
+
 def bench_of(case):
     return case.split("_")[0]
+
+
+def cell_of(case):
+    return CELLS[case]() if case in CELLS else None
+
+
+def reasons_missing(log, expected):
+    """Figures expected to be left out that have no plain line, without '=', saying why."""
+    lines = [line for line in log.splitlines() if "=" not in line]
+    return [name for name, value in expected.items()
+            if value is ABSENT and not any(line.startswith(f"{name} left out:") for line in lines)]
 
 
 # DECKS ON THEIR REFERENCES
@@ -315,8 +454,10 @@ def bench_of(case):
 def test_deck_gives_hand_value(run, case):
     reference, expected_figures = CALIBRATIONS[case]
     expected = expected_figures()
-    found, figures = calibrate(run(bench_of(case), reference), expected)
+    log = run(bench_of(case), reference, cell_of(case))
+    found, figures = calibrate(log, expected)
     assert found == [], describe(figures, expected)
+    assert reasons_missing(log, expected) == []
 
 
 # PLANTED CHANGES
@@ -327,8 +468,20 @@ PLANTED = {
     "ac_gain_at_1meg": ("ac", "find gain_mag at=1\n", "find gain_mag at=1meg\n", "gain_db"),
     "tran_charge_1p1": ("tran", "{electrons * 1.602177e-19", "{1.1 * electrons * 1.602177e-19", "gain_mv_per_ke"),
     "tran_charge_2": ("tran", "{electrons * 1.602177e-19", "{2 * electrons * 1.602177e-19", "gain_mv_per_ke"),
-    "tran_shaper_over_peak": ("tran_shaper", "(base1 - low1) * 100 / height1", "(base1 - low1) * 100 / peak1",
+    "tran_shaper_over_peak": ("tran_shaper", "(base1 - low1) * 100 / height1",
+                              "(base1 - low1) * 100 / (peak1 + v(out)[0])", "undershoot_pct"),
+    "tran_zero_when_not_crossed": ("tran", 'echo "undershoot_pct left out: the return after 1 ke- has not crossed',
+                                   'echo "undershoot_pct = 0"\n  echo "the return after 1 ke- has not crossed',
+                                   "undershoot_pct"),
+    "tran_one_span": ("tran_slow_tail", "set spans = ( 4u 16u 64u )", "set spans = ( 4u )", "undershoot_pct"),
+    "tran_no_turn": ("tran_slow_tail", "let turn = 0.75", "let turn = 1.01", "undershoot_pct"),
+    "tran_drift_over_50ns": ("tran_drift_past", "let early = settle - $span\n  tran 1u $&stop\n  let shift = v(out) - v(out)[0]\n  meas tran base1 find",
+                             "let early = settle - 50n\n  tran 1u $&stop\n  let shift = v(out) - v(out)[0]\n  meas tran base1 find",
+                             "undershoot_pct"),
+    "tran_drift_bound_1pct": ("tran_drift_past", "let drift_bound_pct = 0.1", "let drift_bound_pct = 1",
                               "undershoot_pct"),
+    "tran_drift_over_4ke": ("tran_drift_inside", "let drift_1ke_pct = (base1 - early1) * 100 / height1",
+                            "let drift_1ke_pct = (base1 - early1) * 100 / (peak1 - base1) / 4", "drift_1ke_pct"),
     "leak_sign": ("leak", "il in 0", "il 0 in", "shift_mv"),
     "noise_charge_2": ("noise", "{1000 * 1.602177e-19", "{2000 * 1.602177e-19", "enc_bare_e"),
     "zout_source_doubled": ("zout", "iout 0 out dc 0 ac 1", "iout 0 out dc 0 ac 2", "zout_kohm"),
@@ -342,14 +495,14 @@ def test_planted_change_is_caught(tmp_path, name):
     bench = bench_of(case)
     reference, expected_figures = CALIBRATIONS[case]
     expected = expected_figures()
-    log = simulate(tmp_path, bench, reference, plant(deck_text(bench), old, new))
+    log = simulate(tmp_path, bench, reference, plant(deck_text(bench), old, new), cell=cell_of(case))
     found, figures = calibrate(log, expected)
     assert figure in found, describe(figures, expected)
 
 
 def test_reversed_pulse_voids_tran(tmp_path):
     # Deliberate test bug: the charge is injected into the input instead of drawn out of it.
-    # The output then never rises above its baseline, so the height is 0 and ngspice stops on the division.
+    # The output then never rises above its baseline, and the deck's check on the height divides by zero.
     with pytest.raises(SimulationFailed, match="divide"):
         simulate(tmp_path, "tran", "integrator", plant(deck_text("tran"), "iq in 0 pulse", "iq 0 in pulse"))
 
@@ -447,6 +600,28 @@ def test_every_printed_value_is_held():
     expected = {"gain": (10.0, 0.1)}
     assert misses({"gain": [10.0, 12.0]}, expected) == ["gain"]
     assert misses({"gain": [12.0, 10.0]}, expected) == ["gain"]
+
+
+def test_figure_printed_where_left_out_is_a_miss():
+    expected = {"gain": (10.0, 0.1), "undershoot": ABSENT}
+    assert misses({"gain": [10.0]}, expected) == []
+    assert misses({"gain": [10.0], "undershoot": [0.0]}, expected) == ["undershoot"]
+    assert misses({"undershoot": [0.5]}, expected) == ["gain", "undershoot"]
+
+
+def test_figure_left_out_needs_a_reason():
+    expected = {"undershoot_pct": ABSENT, "gain": (10.0, 0.1)}
+    assert reasons_missing("undershoot_pct left out: the return has not crossed\n", expected) == []
+    assert reasons_missing("gain = 10\n", expected) == ["undershoot_pct"]
+    assert reasons_missing("undershoot_pct left out: x = 1\n", expected) == ["undershoot_pct"]
+
+
+def test_judged_span_follows_the_deck():
+    assert judged_span(1e-6, 2e-6) == 4e-6
+    assert judged_span(1e-6, 3.1e-6) == 16e-6
+    assert judged_span(5e-6, 6e-6) == 16e-6
+    assert judged_span(20e-6, 30e-6) == 64e-6
+    assert judged_span(1e-6, 50e-6) is None
 
 
 def test_missing_or_unreadable_figure_is_a_miss():

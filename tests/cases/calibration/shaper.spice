@@ -7,7 +7,7 @@ vkrum vdd ikrum 0.8
 
 * CHARGE INTEGRATOR
 * The input is held at 0 V and its current is copied onto cint. The leak across cint
-* has a time constant of 10 s, so the integrator holds its charge over every run.
+* has a time constant of 10 ms, so the integrator holds its charge over every run.
 vsense in vss dc 0
 fcopy charge vss vsense 1
 cint charge vss 10f
