@@ -296,7 +296,7 @@ def tail_pulse():
 
 
 def judged_span(crossing, low_time):
-    """The first span of the deck whose window holds the crossing and whose first three quarters hold the least value."""
+    """The first span of the deck that holds the crossing, with the least value in its first three quarters."""
     for span in SPANS:
         if crossing < span and low_time < TURN * span:
             return span
@@ -462,6 +462,8 @@ def test_deck_gives_hand_value(run, case):
 
 # PLANTED CHANGES
 # Deliberate test bugs: each is applied to a copy of one deck and must be caught by its calibration.
+# 1 ke- drift window
+FIRST_EARLY = "let early = settle - {span}\n  tran 1u $&stop\n  let shift = v(out) - v(out)[0]\n  meas tran base1 find"
 PLANTED = {
     "op_supply_sign": ("op", "-i(vdd) * 1e6", "i(vdd) * 1e6", "idd_ua"),
     "ac_gain_doubled": ("ac", "let gain = -v(out) / v(in)", "let gain = -2 * v(out) / v(in)", "gain_db"),
@@ -475,8 +477,7 @@ PLANTED = {
                                    "undershoot_pct"),
     "tran_one_span": ("tran_slow_tail", "set spans = ( 4u 16u 64u )", "set spans = ( 4u )", "undershoot_pct"),
     "tran_no_turn": ("tran_slow_tail", "let turn = 0.75", "let turn = 1.01", "undershoot_pct"),
-    "tran_drift_over_50ns": ("tran_drift_past", "let early = settle - $span\n  tran 1u $&stop\n  let shift = v(out) - v(out)[0]\n  meas tran base1 find",
-                             "let early = settle - 50n\n  tran 1u $&stop\n  let shift = v(out) - v(out)[0]\n  meas tran base1 find",
+    "tran_drift_over_50ns": ("tran_drift_past", FIRST_EARLY.format(span="$span"), FIRST_EARLY.format(span="50n"),
                              "undershoot_pct"),
     "tran_drift_bound_1pct": ("tran_drift_past", "let drift_bound_pct = 0.1", "let drift_bound_pct = 1",
                               "undershoot_pct"),

@@ -84,9 +84,47 @@ The margin at ff is small. With 3 fF added on the tail of the extracted netlist,
 
 The shorter pair costs G_Q. The slow tail of the first cut delayed the Krummenacher return and lifted the peak, and G_Q at ss went from 12.34 to 11.69 mV/ke-, 3.9% above the 11.25 mV/ke- floor.
 
+## Charge-injection bench
+
+benches/tran.sp draws the collected charge out of `in` as a 1 ns current pulse, one charge a run (1, 4 and 10 ke-). Each pulse arrives 300 us after the operating point, so that the output starts from a settled baseline.
+
+The settling time comes from the crossing sf, −40 °C, 3.0 V. There ngspice finds the operating point only by source stepping, and the output then rises by about 136 uV within 0.5 us and settles 100 uV below its start with a time constant of about 24 us (within 0.5 uV of its end by 150 us). By 300 us the output moves by less than 2 nV over 4 us, 1.2e-5% of the 1 ke- height. The earlier deck put the pulse 100 ns after the operating point, so at this crossing the return never fell below that moving baseline within its 2 us window and the undershoot read 0.
+
+- The baseline is the output when the pulse starts. The drift is the change of the output over a span before the pulse as long as the span after it over which the undershoot is judged, and each drift figure is a share of the 1 ke- height.
+- The span is the first of 4, 16 and 64 us in which the return has crossed its baseline and reached its lowest point within the first three quarters of the span. The 10 ke- run also needs its output back inside the band of 1% of its height at the end of the span, for the recovery.
+- No undershoot is printed for a pulse whose drift exceeds 0.1% of the 1 ke- height (a tenth of the 1% row), or whose return has not crossed and turned within 64 us. A plain line in the log says which, and the undershoot row then fails. No recovery is printed if the 10 ke- output is still outside its band after 64 us. A pulse that does not rise above its baseline voids the run.
+- Every measure reads the output against its value at the operating point. ngspice's meas keeps seven digits of its result, which is about 1 uV on a 1.1 V output and 2% of a 60 uV undershoot, and the earlier deck's figures carry that rounding.
+- The largest time step is 1 us during the settling. Two voltage sources that drive nothing put breakpoints every 1 ns from 100 ns before the pulse to 500 ns after it, and every 100 ns up to 64 us. At tt the 1 ke- height and undershoot agree with a run at a 1 ns largest step throughout to 1e-8 and 0.006% of themselves, and the gain, peaking and recovery agree to every printed digit.
+
+| Figure | Meaning |
+|---|---|
+| gain_mv_per_ke | height at 4 ke- less height at 1 ke-, over 3 ke- |
+| peaking_ns | from the start of the 4 ke- pulse to its peak |
+| undershoot_pct, undershoot_10ke_pct | largest fall below the baseline after the peak, over the height, after 1 ke- and 10 ke- |
+| recovery_us | last exit after 10 ke- from the band of 1% of the height around the baseline |
+| drift_1ke_pct, drift_4ke_pct, drift_10ke_pct | drift before each pulse, over the 1 ke- height |
+| window_1ke_us, window_10ke_us | span over which the undershoot is judged |
+
+The deck is calibrated by tests/test_calibration.py on reference cells of ideal elements whose figures follow in closed form: the integrator (its output never crosses its baseline, so no undershoot is printed), the CR-RC-CR shaper (34.45%), a fast CR-RC pulse less 0.6% of an 8 us CR-RC tail, whose return crosses its baseline at 2.6 us and reaches its lowest point at 8 us (0.600%, judged over 16 us), and the shaper on a baseline that ramps by 0.98 and 1.02 times the drift bound over the span. The earlier deck read 0 for the slow tail after 1 ke-.
+
+| Extracted netlist | undershoot_pct before (%) | undershoot_pct after (%) | undershoot_10ke_pct before (%) | undershoot_10ke_pct after (%) |
+|---|---|---|---|---|
+| sf, −40 °C, 3.0 V, nominal passives | 0 | 0.405 | 0.318 | 0.410 |
+| sf, −40 °C, 3.0 V, low passives | 0 | 0.394 | 0.319 | 0.398 |
+| sf, −40 °C, 3.0 V, high passives | 0 | 0.420 | 0.317 | 0.425 |
+| tt | 0.444 | 0.448 | 0.451 | 0.453 |
+| ss | 0.469 | 0.464 | 0.468 | 0.468 |
+| ff | 0.435 | 0.436 | 0.439 | 0.442 |
+
+Before is the deck of commit e594027 and after the deck of commit 434be79, each run with `signoff sim CONFIG tran --corner C --samples 0` on the extracted netlist. The sf rows use a study configuration outside the repository that includes signoff/csa.limits.toml and adds the three sf corners. Every one of these pulses is judged over 4 us, and every drift is below 2e-5% of the 1 ke- height. The sf case gives G_Q of 13.57, 15.66 and 11.75 mV/ke- and recovery of 0.35, 0.27 and 0.42 us with nominal, low and high passives.
+
+With 30 mismatch samples at tt (`signoff sim signoff/csa.toml tran --corner tt --samples 30`) the undershoot after 1 ke- spans 0.421% to 0.502%, and every sample is judged over 4 us. None reads 0.
+
+One tran run at tt takes 2.4 s of ngspice on one core, against 1.9 s for the earlier deck, and `signoff sim` of it takes 4.2 s against 3.6 s. The 30 samples with the nominal run take 45 s on two cores, against 37 s. A run that has to try all three spans for both the 1 ke- and 10 ke- charges takes 6.9 s.
+
 ## Figures after extraction
 
-From `signoff run signoff/csa.toml` and `signoff sim signoff/csa.toml BENCH --corner C --samples 0` on its extracted netlist. The last two columns are crossings that the specification's ranges allow.
+From `signoff run signoff/csa.toml` and `signoff sim signoff/csa.toml BENCH --corner C --samples 0` on its extracted netlist. The tran rows come from `signoff sim signoff/csa.toml tran --samples 0` with the deck of commit 434be79 (the two crossings with `--at temp=-40` and `--at temp=85 --at vdd=3.0`). The last two columns are crossings that the specification's ranges allow.
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 85 °C, 3.0 V |
 |---|---|---|---|---|---|
@@ -97,7 +135,7 @@ From `signoff run signoff/csa.toml` and `signoff sim signoff/csa.toml BENCH --co
 | ac.vdd_gain_1k_db (dB) | −41.2 | −40.0 | −37.3 | −41.6 | −35.7 |
 | ac.vdd_gain_1m_db (dB) | −5.4 | −5.2 | −7.0 | −7.6 | −3.5 |
 | tran.gain_mv_per_ke (mV/ke-) | 13.50 | 11.69 | 15.44 | 11.81 | 15.43 |
-| tran.undershoot_pct (%) | 0.44 | 0.47 | 0.43 | 0.41 | 0.49 |
+| tran.undershoot_pct (%) | 0.45 | 0.46 | 0.44 | 0.40 | 0.49 |
 | tran.undershoot_10ke_pct (%) | 0.45 | 0.47 | 0.44 | 0.41 | 0.49 |
 | tran.recovery_us (us) | 0.42 | 0.61 | 0.23 | 0.42 | 0.37 |
 | loop.pm_deg (deg) | 68.6 | 70.1 | 64.4 | 69.0 | 66.7 |
@@ -108,7 +146,7 @@ From `signoff run signoff/csa.toml` and `signoff sim signoff/csa.toml BENCH --co
 | noise.enc_leak_e (e- rms) | 155 | 176 | 133 | 139 | 166 |
 | startup.settle_us (us) | 233 | 283 | 174 | 267 | 204 |
 
-The 30 mismatch samples at tt give 13.09 to 14.18 mV/ke-, a spread (sigma/mean) of 1.997% against the 2% stretch row. The first cut, with the longer pair, gave 1.6%.
+The 30 mismatch samples at tt give 13.08 to 14.18 mV/ke-, a spread (sigma/mean) of 2.0003% against the 2% stretch row, so the stretch row is missed by 0.0003 points. The deck of commit e594027, which put each pulse 100 ns after the operating point, gave 1.997%. The first cut, with the longer pair, gave 1.6%.
 
 The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about 7000, and rises back above it near 200 kHz, so the loop is conditionally stable below its crossover. loop.low_gain_margin_db is |T| at the lesser of those passages, so the loop gain would have to fall by about 51 dB there before the loop could oscillate. The supply figures are the gain from vdd to `out`. At 1 kHz it is set by the Krummenacher pair's balance (node K follows vdd through C_K, and the tail-bias leg sees the whole supply step), and at 1 MHz it is only 3.5 to 7.6 dB below unity.
 
@@ -116,9 +154,9 @@ The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about
 
 - The ENC row includes the input pad network, which is not built. Without it ENC is 154 e- at ss, which leaves about 30% for the protection against the 200 e- row.
 - κ_g is 0.28, not 0.15.
-- The sensitivity spread meets its 2% stretch row only just (1.997%).
+- The sensitivity spread misses its 2% stretch row by 0.0003 points (2.0003%).
 - The undershoot row is met with a small margin at ff, where 3 fF more on the tail gives 2.0%.
 - Supply rejection at 1 MHz is poor (3.5 to 7.6 dB) and has no row.
 - Start-up settles, but takes 177 to 284 us, because C_K slews at I_K/2 from vdd at power-up.
-- The crossings with swapped passives and the sf and fs corners have not been run, because `signoff sim --at` changes only temperature and supply.
+- The crossings with swapped passives and the fs corner have not been run, because `signoff sim --at` changes only temperature and supply. Of sf, −40 °C, 3.0 V only the tran bench has been run, through a study configuration.
 - The cell misses the 50 um x 50 um stretch rows.
