@@ -14,6 +14,7 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 | `make tables-sizing` | builds them on the sizing grid, as CI does |
 | `make equations` | prints the figures that the equation layer predicts for designs/csa.toml at tt, ss and ff |
 | `make plots` | redraws the plots in doc/tables from build/tables |
+| `python3 -m meadow allowance DESIGN EXTRACTED` | holds the extracted wiring and junctions of every node that [parasitics] names against its allowance, and exits 1 on a node above it or more than 5% (at least 0.1 fF) below it, 2 on input it cannot read |
 | `python3 -m meadow budget DESIGN` | prints the current of each branch from the mirror ratios and the supply current (idd_ua) |
 
 `make JOBS=N` limits the cores on a shared machine. It is passed to `signoff run -j N` and to `meadow tables --jobs N`, and when JOBS is left empty each of them uses every core.
@@ -42,7 +43,7 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cell by nam
 |---|---|---|
 | op | operating point, current of the vdd source with both references | idd_ua, baseline_v |
 | ac | -v(out)/v(in) with an AC current into `in` and the loop closed, then v(out)/v(vdd) with the AC source on vdd | gain_db, gbp_mhz, vdd_gain_1k_db, vdd_gain_1m_db |
-| tran | 1 ke- and 4 ke- pulses, each in its own run, then 10 ke-; the undershoot is the largest fall below the baseline after the peak, over the height | gain_mv_per_ke, peaking_ns, recovery_us, undershoot_pct (1 ke-), undershoot_10ke_pct |
+| tran | 1 ke-, 4 ke- and 10 ke- pulses, each in its own run 300 us after the operating point. The undershoot is the largest fall below the baseline after the peak, over the height, judged over the first of 4, 16 and 64 us in which the return crosses its baseline and turns, and left out where the baseline drifts by more than 0.1% of the 1 ke- height over as long before the pulse | gain_mv_per_ke, peaking_ns, recovery_us, undershoot_pct (1 ke-), undershoot_10ke_pct, drift_1ke_pct, drift_4ke_pct, drift_10ke_pct, window_1ke_us, window_10ke_us |
 | leak | output at zero and at 10 nA drawn from `in` | shift_mv |
 | noise | .noise at `out` from 1 Hz to 10 GHz over G_Q from a 1 ke- pulse, without the pad network | output_noise_uv, enc_bare_e |
 | loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py), from 1 µHz to 10 GHz. T must be real and positive at 1 µHz, and the phase is unwrapped from there. A third run's closed-loop output impedance must show the closed loop stable, and every unity crossing is judged against the line that T's turns around −1 set | pm_deg, fc_mhz, low_gain_margin_db and low_gain_margin_mhz (the least loop gain where the phase passes that line below the crossover) |
@@ -77,6 +78,7 @@ Each fault in tests/faults is a patch, whose first lines say that it is a delibe
 | double_cf | a second C_F unit in parallel | spec:charge_sensitivity |
 | short_in_out | a met1 strap between the `in` and `out` pin trunks | lvs |
 | cut_pair_spacing | one finger of the M1/M2 row moved 0.25 um towards its neighbour | drc |
+| long_tail | the tail's met3 track 40 um longer, 3.7 fF more on the tail | the allowance check, which prints "tail carries …" |
 
 The faults on the pad network and the guard-ring check wait for those parts and stand in signoff/pending.
 

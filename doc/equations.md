@@ -54,71 +54,69 @@ A swapped sign of the input's or the output's coupling to the tail moves the .ac
 
 ## Figures of the first cut with the tail repaired
 
-From `python3 -m meadow equations designs/csa.toml --corner all` on the sizing-grid tables, with the wiring and junction allowances of [parasitics] (the extraction at tt of the layout with M13 beside the pair). Beside them are the figures of `signoff run signoff/csa.toml` on the extracted netlist, from the run of the commit that shortened the pair. Neither side has the pad network.
-
-The predicted columns come from `python3 -m meadow equations designs/csa.toml --corner all` at commit 80a0247. The measured columns come from `signoff run signoff/csa.toml` at commit 99e5288 and were not run again.
+The predicted columns come from `python3 -m meadow equations designs/csa.toml --corner all` on the sizing-grid tables at commit 113a930, with the wiring and junction allowances of [parasitics] (the extraction at tt of the layout with M13 beside the pair, now with the booster node gp and the bias node nb). The measured columns come from `signoff run signoff/csa.toml` on the extracted netlist at commit 9ca41a9. Neither side has the pad network.
 
 | Figure | tt predicted | tt measured | ss predicted | ss measured | ff predicted | ff measured |
 |---|---|---|---|---|---|---|
 | G_Q, linear channel (mV/ke-) | 13.33 | 13.50 | 11.50 | 11.69 | 15.45 | 15.44 |
-| G_Q, peak of (3) (mV/ke-) | 11.71 | | 10.42 | | 13.00 | |
-| G_Q, (4) (mV/ke-) | 9.74 | | 9.21 | | 9.77 | |
-| peaking time (ns) | 42.9 | 43.1 | 48.1 | 47.1 | 35.6 | 36.1 |
-| ENC, zero leakage (e-) | 156.2 | 135.5 | 180.9 | 153.9 | 131.0 | 117.5 |
-| ENC, (15) with M4 and M3 only, over the peak of (3) (e-) | 107.5 | | 123.6 | | 89.9 | |
-| ENC, (18) (e-) | 112.4 | | 128.7 | | 94.0 | |
-| ENC at 10 nA (e-) | 175.6 | 154.8 | 202.5 | 175.9 | 147.8 | 133.1 |
+| G_Q, peak of (3) (mV/ke-) | 11.70 | | 10.42 | | 13.00 | |
+| G_Q, (4) (mV/ke-) | 9.73 | | 9.21 | | 9.75 | |
+| peaking time (ns) | 43.0 | 43.0 | 48.2 | 47.0 | 35.6 | 36.2 |
+| ENC, zero leakage (e-) | 135.0 | 135.5 | 153.8 | 153.9 | 114.6 | 117.5 |
+| ENC, (15) with M4 and M3 only, over the peak of (3) (e-) | 107.4 | | 123.5 | | 89.8 | |
+| ENC, (18) (e-) | 112.3 | | 128.6 | | 94.0 | |
+| ENC at 10 nA (e-) | 157.0 | 154.8 | 178.7 | 175.9 | 133.5 | 133.1 |
 | recovery after 10 ke- (µs) | 0.59 | 0.42 | 0.80 | 0.61 | 0.41 | 0.23 |
 | DC gain (dB) | 134.1 | 131.6 | 126.6 | 127.6 | 137.1 | 120.4 |
-| GBP (MHz) | 197.3 | 95 | 167.7 | 80 | 249.7 | 116 |
-| h1 of (5) | 0.373 | | 0.291 | | 0.477 | |
+| GBP (MHz) | 196.8 | 95 | 167.3 | 80 | 249.2 | 116 |
+| h1 of (5) | 0.373 | | 0.292 | | 0.477 | |
 | h2 of (6) | 0.0040 | | 0.0043 | | 0.0036 | |
 | undershoot 2κ_gC_F/C_K | 0.40% | | 0.43% | | 0.36% | |
-| undershoot after 1 ke-, linear channel with C_T | 0.46% | 0.44% | 0.48% | 0.47% | 0.88% | 0.43% |
+| undershoot after 1 ke-, linear channel with C_T | 0.46% | 0.45% | 0.48% | 0.46% | 0.89% | 0.44% |
 | C_T (fF) | 8.3 | | 8.0 | | 8.7 | |
 
 The measured G_Q is the tran bench's slope between 1 ke- and 4 ke-, in which the pair's compression at 4 ke- adds about 4% on the schematic at tt. The predicted one is the small-signal peak.
 
 The GBP columns are not the same figure. The equation layer prints g_m4/(2π C_Z), while the ac bench reads the unity-gain frequency of −v(out)/v(in), which the folding-node pole (near 50 MHz) pulls down.
 
-The command prints the error of (4) against the peak of (3) at every corner as closed_form_error_pct. It is −16.8%, −11.6% and −24.9% at tt, ss and ff here, where τ2/τ3 is 8.4, 12 and 5.8. A ratio above 10 is not enough for (4). At the paper's own parameters both ratios are near 22 (21.5 and 23.9 at C_F = 10 fF), and (4) is still 10.1% below the peak of (3).
+The command prints the error of (4) against the peak of (3) at every corner as closed_form_error_pct. It is −16.9%, −11.6% and −25.0% at tt, ss and ff here (commit 113a930), where τ2/τ3 is 8.4, 12 and 5.8. A ratio above 10 is not enough for (4). At the paper's own parameters both ratios are near 22 (21.5 and 23.9 at C_F = 10 fF), and (4) is still 10.1% below the peak of (3).
 
-With the [parasitics] allowances the ENC shares at tt are M4's channel noise 33%, the booster M8 and M7 27%, M13 9%, M3 9%, M1 5%, M10 4%, M2 4%, M5 3% and M4's flicker noise 2%. The booster's share is overstated after extraction (see the comparison below), so the predicted ENC of 156 e- stands above the bench's 135.5 e-. (15) and (18) give 108 e- and 112 e- at tt, because they leave out every source but M4's channel noise and M3.
+With the [parasitics] allowances the ENC shares at tt are M4 47%, M13 13%, M3 11%, M1 7%, M10 6%, M2 6%, M5 3%, the booster M8 and M7 3% and MNB 1% (the noise summary's test at commit 113a930). (15) and (18) give 107 e- and 112 e- at tt, because they leave out every source but M4's channel noise and M3.
 
 We looked once at the waveform and spectrum behind the first cut's figures. On its extracted netlist at tt, the 1 ke- pulse of the linear channel lay on ngspice's transient, and its undershoot was 13% of the peak against 10% in ngspice. That undershoot came from the tail's capacitance, not from the κ_g term (doc/csa.md, Tail of the pair). With the tail repaired the channel's undershoot is the κ_g term at tt and ss, as in ngspice. At ff the channel gives 0.88% against ngspice's 0.43%, so it overstates how close the cell stands to the steep rise of the undershoot with C_T/C_F. The predicted output noise density is within 10% of ngspice's .noise from 1 Hz to 3 MHz and at most 12% low from 3 to 30 MHz. Above 30 MHz it is up to twice as high, because the linear channel has no second pole in the gain stage.
 
-At zero leakage the predicted ENC at tt rises from 139 e- to 156 e- and 199 e- as I_K goes from 5 to 20 and 80 nA. With 10 nA of leakage the order changes (201, 176 and 205 e-), because the detector's shot noise and the noise of M3 at I_K/2 + I_L dominate at low I_K. This is what review finding R8 expected. These come from `python3 -m meadow equations` at tt on copies of designs/csa.toml with only ikrum_na changed, at commit 80a0247. With `--schematic` they are 126, 141 and 174 e- at zero leakage and 185, 160 and 180 e- at 10 nA. At ss the layer gives recovery within 1 µs for I_K of about 17 nA and more, and G_Q at least 5% above the 11.25 mV/ke- limit for I_K up to about 26 nA.
+At zero leakage the predicted ENC at tt rises from 121 e- to 135 e- and 169 e- as I_K goes from 5 to 20 and 80 nA. With 10 nA of leakage the order changes (189, 157 and 176 e-), because the detector's shot noise and the noise of M3 at I_K/2 + I_L dominate at low I_K. This is what review finding R8 expected. These come from `python3 -m meadow equations` at tt on copies of designs/csa.toml with only ikrum_na changed, at commit 113a930. With `--schematic` they are 126, 141 and 174 e- at zero leakage and 185, 160 and 180 e- at 10 nA. At ss the layer gives recovery within 1 µs for I_K of about 17 nA and more, and G_Q at least 5% above the 11.25 mV/ke- limit for I_K up to about 26 nA.
 
 ## Noise of each device against ngspice
 
 meadow/noise_summary.py runs .noise at `out` from 1 Hz to 10 GHz with a summary of every instance (meadow/templates/noise_summary.sp.j2), and takes G_Q from a 1 ke- pulse in the same run. It adds up the fingers and stack units of each design device. On the extracted netlist each instance is matched to a schematic device by its kind, gate, bulk, the pair of drain and source nets, and W and L, and an instance with drain, gate and source on one net that the schematic lacks is a dummy. The instances' integrated noise must add up to the total within 1%. tests/test_noise_summary.py holds the layer's ENC within 5% and the share of each of the six largest devices within 3 points.
 
-The figures below come from that test, `python3 -m pytest tests/test_noise_summary.py`, at commit 80a0247. The extracted netlist was written by `signoff extract signoff/csa.toml csa` from the layout of that commit.
+The figures below come from that test, `python3 -m pytest tests/test_noise_summary.py`, at commit 80a0247 for the schematic and 113a930 for the extracted netlist, which `signoff extract signoff/csa.toml csa` wrote from the layout of that commit. The test ran at both commits with the same result on the schematic.
 
 | Device | schematic, layer | schematic, ngspice | extracted, layer | extracted, ngspice |
 |---|---|---|---|---|
-| M4 | 46.4% | 44.7% | 35.5% | 42.6% |
-| M13 | 10.7% | 11.7% | 9.4% | 15.3% |
-| M8 | 7.6% | 9.6% | 17.9% | 3.3% |
-| M3 | 9.3% | 7.7% | 8.5% | 10.3% |
-| M10 | 5.7% | 5.7% | 4.3% | 7.5% |
-| M7 | 3.9% | 4.2% | 9.1% | 1.5% |
-| M2 | 4.8% | 4.1% | 4.2% | 5.4% |
-| M1 | 5.0% | 3.7% | 5.3% | 5.8% |
-| M5 | 3.4% | 3.0% | 2.5% | 2.8% |
-| MNB | 1.5% | 1.6% | 1.6% | 1.3% |
-| ENC (e-) | 140.9 | 152.5 | 156.2 | 135.5 |
+| M4 | 46.4% | 44.7% | 47.4% | 42.6% |
+| M13 | 10.7% | 11.7% | 12.6% | 15.3% |
+| M8 | 7.6% | 9.6% | 2.3% | 3.3% |
+| M3 | 9.3% | 7.7% | 11.4% | 10.3% |
+| M10 | 5.7% | 5.7% | 5.7% | 7.5% |
+| M7 | 3.9% | 4.2% | 1.1% | 1.5% |
+| M2 | 4.8% | 4.1% | 5.7% | 5.4% |
+| M1 | 5.0% | 3.7% | 7.1% | 5.8% |
+| M5 | 3.4% | 3.0% | 3.4% | 2.8% |
+| MNB | 1.5% | 1.6% | 1.2% | 1.3% |
+| ENC (e-) | 140.9 | 152.5 | 135.0 | 135.5 |
 | G_Q (mV/ke-) | 14.40 | 14.47 | 13.33 | 13.51 |
 
 On the schematic every share is within 3 points, and the ENC is 7.6% low. Against ngspice's spectrum of each device, the noise power of M3, of the booster and of the nb term is within 25% of ngspice's in each band from 10 kHz to 10 MHz. Between 30 and 100 MHz, where the gain stage of the schematic peaks, the layer's total is 47% low (M4's 50%), because its gain stage has one pole. Before this change the layer gave 130.2 e- on the schematic, with no booster term, M3 at 0.44 of ngspice's noise and the nb term at 1.9 times it.
 
-After extraction the booster's share is overstated five to six times. Extraction adds 21.4 fF of wiring on gp and 1.7 fF between the folding node and the input, and [parasitics] has no entry for either. The booster's plateau above its loop's bandwidth falls with the capacitance on gp. With 21.4 fF on gp added for a trial (not committed), the layer's total spectrum after extraction came within 2% of ngspice's over the band, and the booster within 0.55 to 1.2 times it in each band from 10 kHz to 300 MHz. Node nb carries 41.5 fF of wiring, which moves the corner of the nb term.
+After extraction the booster's noise falls by five to six times against the schematic, because extraction adds about 21 fF of wiring on gp, and its plateau above the booster loop's bandwidth falls with that capacitance. [parasitics] therefore carries gp (22.0 fF) and nb (42.0 fF), and `python3 -m meadow allowance` holds both against the extraction with the other nodes. With them the extracted ENC agrees within 0.4%, but M4's share is 4.8 points high and M13's 2.7 points low. That case stands on signoff/pending as meadow:miss:noise_summary_extracted, and the schematic's ENC as meadow:miss:noise_summary_schematic. The 1.7 fF between the folding node and the input, which adds to the Miller path of the booster, has no allowance yet.
 
 ## Known gaps
 
 - The DC gain comes from the regulated-cascode formula, where a stack's output conductance is taken as that of one unit at n times the current divided by n². It is 4.5 dB above the bench at tt and 16.6 dB above it at ff.
 - The gain stage has one pole. The folding-node pole, the booster loops and the phase margin are not in the layer, except for the booster's own noise path. The total noise between 30 and 100 MHz, where the schematic's gain stage peaks, is 47% low.
-- [parasitics] can name in, out, fold, tail, nk and cf only. The booster term and the nb term need gp and nb, and the Miller path of the booster needs the coupling between the folding node and the input.
+- [parasitics] names in, out, fold, gp, nb, tail, nk and cf. The coupling between the folding node and the input, on the Miller path of the booster, has no entry.
 - Currents follow the mirror ratios. In ngspice's operating point at tt the tail carries 21.4 nA for 20 nA and M1 and M2 split it 11.8 to 9.6 nA. This changes the pair's feedback by about 4%.
 - On the schematic at tt the predicted ENC is 140.9 e- against 152.5 e- from the noise summary's run (7.6% low), at commit 80a0247.
 - M3 carries the mirror current I_K/2 = 10 nA in the layer and 11.8 nA in ngspice's operating point.
