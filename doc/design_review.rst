@@ -6,7 +6,9 @@ work. Each case was worked step by step with the kit's models and hand
 calculation, and every fault below is shown with the case that makes it fail.
 Rows R1 to R12 come from that review. Rows S1 to S3 come from a second review
 of the plan, whose cases came as estimates with no simulation. Row N4 comes
-from a second simulation of the first cut's extracted netlist.
+from a second simulation of the first cut's extracted netlist, and rows N5 to
+N7 from simulations of the repaired cut's extracted netlist over a grid of
+process, passives, temperature and supply, with mismatch and raised loads.
 
 The last column gives the state of the first cut of the CSA. A row marked
 planned has had nothing run for it yet, and the step that will cover it is
@@ -140,9 +142,10 @@ named.
        after 1 ke-. With the tail repaired, the tran bench prints
        tran.undershoot_pct of 0.43% to 0.47% at tt, ss and ff on the
        extracted netlist, which is the κ_g term, and the own row undershoot
-       holds it at 1%. Each charge runs from a settled baseline, and
+       holds it at 1%. Each charge runs 300 µs after the operating point
+       (row N7), tran.undershoot_pct is 0.44% to 0.46% at tt, ss and ff, and
        tran.recovery_us is 0.23 to 0.61 µs, so the stretch row recovery is
-       met.
+       met (``signoff run signoff/csa.toml``, commit 9ca41a9).
    * - R7
      - With the linear model at ss, I_K = 12.5 nA recovers in 1140 ns and
        I_K = 20 nA gives 11.65 mV/ke-. Recovery and sensitivity together
@@ -315,3 +318,46 @@ named.
        Covered by the row undershoot in signoff/csa.toml, the layout test
        test_tail_is_one_short_track, and the linear channel's undershoot
        held against ngspice (test_channel_pulse_and_undershoot_against_the_linear_circuit).
+   * - N5
+     - With the selected monitor path on its output the CSA carries about
+       60 fF instead of 30 fF. At ss it then gives 10.97 mV/ke- (10.50 at
+       85 fF), below the window, and at ff the phase margin falls to 60.3°
+       (56.8°) and the dip after the return reaches 3.1% (7.2%) of the peak.
+     - high
+     - The sizing pass's second load case holds sensitivity, phase margin
+       and undershoot. The locked monbuf rows selected_sensitivity and
+       selected_phase_margin hold the extracted CSA, mux4 and monbuf with
+       cbus.
+     - Open. Measured again on the extracted CSA with ``signoff sim
+       signoff/csa.toml tran loop --at cload=60e-15,85e-15`` at commit
+       e594027, with the same figures. Pending as
+       meadow:step:selected_channel_load and under ``monbuf:*``.
+   * - N6
+     - C_F as a count of 2 µm × 2 µm MIM units can only grow from 9.25 fF.
+       The extracted grid spans 11.51 to 15.83 mV/ke-, centred 7% below the
+       window, with 2.3% margin at ff, high passives, 85 °C, 3.6 V.
+     - medium
+     - C_F is a MIM of free width and length, and the sizing pass predicts
+       the spread from the MIM's mismatch and holds it at 1.5% or less.
+     - Planned (step: sizing, not built). The 30 mismatch samples at tt
+       give a spread of 2.0003% against the 2% stretch row with the
+       settled tran bench (1.997% before it).
+   * - N7
+     - At sf, −40 °C, 3.0 V the operating point converges only by source
+       stepping and the output drifts by about 125 µV (0.9% of a 1 ke-
+       pulse) in the first microsecond, so the tran bench read the
+       undershoot as 0. One of 300 mismatch samples read 0 because its
+       return had not crossed the baseline within the 2 µs window.
+     - medium
+     - Each pulse arrives 300 µs after the operating point. The bench prints
+       the drift over as long before each pulse as it judges after it, and
+       prints no undershoot where the drift exceeds 0.1% of the 1 ke- height
+       or where the return has not crossed its baseline and turned within
+       64 µs.
+     - Met. At sf, −40 °C, 3.0 V the undershoot after 1 ke- reads 0.394%,
+       0.405% and 0.420% with low, nominal and high passives, where the
+       earlier deck read 0 (``signoff sim`` on a study configuration with the
+       three sf corners, deck of commit 434be79). The 30 samples at tt read
+       0.421% to 0.502%. Covered by the calibration cells slow_tail and
+       drifting_baseline (just inside and just past the drift bound) in
+       tests/test_calibration.py.
