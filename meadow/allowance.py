@@ -93,16 +93,7 @@ def logical_lines(text, path):
 def read(path, cell):
     """The flat extracted subcircuit of a cell: its transistors, capacitors and nets."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise AllowanceError(f"{path}: no such extracted netlist") from None
-    except IsADirectoryError:
-        raise AllowanceError(f"{path}: is a directory, not an extracted netlist") from None
-    except UnicodeDecodeError as problem:
-        raise AllowanceError(f"{path}: not UTF-8 text (offset {problem.start})") from None
-    except OSError as problem:
-        raise AllowanceError(f"{path}: cannot read the extracted netlist ({problem.strerror})") from None
+    text = designs.read_text(path, "extracted netlist", AllowanceError)
 
     transistors = pdk.kit().devices.values()
     ports, devices, capacitors, nets = None, [], [], set()

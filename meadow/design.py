@@ -149,19 +149,26 @@ TABLES = ["design", "device", "capacitor", "parasitics"]
 DESIGN_KEYS = ["cell", "cdet_ff", "ibias_na", "ikrum_na"]
 
 
-def read_toml(path, what, error=DesignError):
-    """The parsed TOML of a file, or one line naming why it cannot be read."""
+def read_text(path, what, error=DesignError):
+    """The UTF-8 text of a file, or one line naming why it cannot be read."""
     path = Path(path)
+    article = "an" if what[0] in "aeiou" else "a"
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise error(f"{path}: no such {what}") from None
     except IsADirectoryError:
-        raise error(f"{path}: is a directory, not a {what}") from None
+        raise error(f"{path}: is a directory, not {article} {what}") from None
     except UnicodeDecodeError as problem:
         raise error(f"{path}: not UTF-8 text (byte {problem.object[problem.start]:#04x} at offset {problem.start})") from None
     except OSError as problem:
         raise error(f"{path}: cannot read the {what} ({problem.strerror})") from None
+
+
+def read_toml(path, what, error=DesignError):
+    """The parsed TOML of a file, or one line naming why it cannot be read."""
+    path = Path(path)
+    text = read_text(path, what, error)
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
