@@ -74,22 +74,6 @@ def number(text):
     return value
 
 
-def logical_lines(text, path):
-    """Lines with their line numbers, continuations joined and comments dropped."""
-    found = []
-    for index, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise AllowanceError(f"{path}:{index}: continuation line with nothing to continue")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
-        else:
-            found.append((index, line))
-    return found
-
-
 def read(path, cell):
     """The flat extracted subcircuit of a cell: its transistors, capacitors and nets."""
     path = Path(path)
@@ -98,7 +82,7 @@ def read(path, cell):
     transistors = pdk.kit().devices.values()
     ports, devices, capacitors, nets = None, [], [], set()
     closed = False
-    for index, line in logical_lines(text, path):
+    for index, line in netlist.logical_lines(text, AllowanceError, path):
         words = line.split()
         where = f"{path}:{index}"
         head = words[0].lower()

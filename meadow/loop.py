@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meadow import pdk
+from meadow import netlist, pdk
 
 TRANSISTORS = tuple(pdk.kit().devices.values())
 LOADS = ("sky130_fd_pr__cap_mim_m3_1",)
@@ -23,18 +23,7 @@ class LoopError(Exception):
 # NETLIST SPLIT
 
 def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LoopError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return [line for _, line in netlist.logical_lines(text, LoopError)]
 
 
 def _nodes_and_model(words):

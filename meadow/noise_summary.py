@@ -44,10 +44,8 @@ class Instance:
 def instances(text, cell="csa"):
     """The thick-oxide transistors of a subcircuit, by instance name in lower case."""
     found, inside = {}, False
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in netlist.logical_lines(text, SummaryError):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1] == cell

@@ -138,6 +138,14 @@ def test_missing_or_garbled_summary_fails(text, message):
         noise_summary.parse(text, owners())
 
 
+def test_continued_instance_is_read_whole():
+    continued = EXTRACTED.replace(f"X2 tail kb vss vss {NFET} ad=0.1", f"X2 tail kb vss vss {NFET}\n+ ad=0.1", 1)
+    assert "\n+ ad=0.1" in continued
+    assert noise_summary.instances(continued) == noise_summary.instances(EXTRACTED)
+    with pytest.raises(SummaryError, match="continuation line with nothing to continue"):
+        noise_summary.instances("+ w=1\n" + EXTRACTED)
+
+
 def test_unmatched_or_ambiguous_device_fails():
     stray = EXTRACTED.replace("X2 tail kb vss", "X2 tail kb nk")
     with pytest.raises(SummaryError, match="x2 .* matches no schematic device"):
