@@ -377,10 +377,17 @@ def expected_tran_drift(fraction):
             "undershoot_pct": figure, "undershoot_10ke_pct": figure, "window_1ke_us": (SPANS[0] * 1e6, 1e-3)}
 
 
-def expected_leak():
-    """The leakage flows through R_F, and the loop keeps all but 1 / (1 + A0) of its drop at the output."""
-    shift = corner()["params"]["ileak"] * FEEDBACK_RES * OPEN_LOOP_GAIN / (1 + OPEN_LOOP_GAIN)
-    return {"shift_mv": relative(shift * 1e3, 0.01)}
+LEAK_POINTS = {"1n": 1e-9, "2n": 2e-9, "5n": 5e-9, "10n": 10e-9}
+
+
+def expected_leak(sign=1):
+    """The leakage flows through R_F, and the loop keeps all but 1 / (1 + A0) of its drop at the output.
+    The sweep's points keep their sign, while the largest and the row's point are magnitudes."""
+    per_amp = FEEDBACK_RES * OPEN_LOOP_GAIN / (1 + OPEN_LOOP_GAIN) * 1e3
+    found = {f"shift_{name}a_mv": relative(sign * amps * per_amp, 0.01) for name, amps in LEAK_POINTS.items()}
+    found["shift_max_mv"] = relative(max(LEAK_POINTS.values()) * per_amp, 0.01)
+    found["shift_mv"] = relative(corner()["params"]["ileak"] * per_amp, 0.01)
+    return found
 
 
 def expected_noise():
@@ -483,7 +490,10 @@ PLANTED = {
                               "undershoot_pct"),
     "tran_drift_over_4ke": ("tran_drift_inside", "let drift_1ke_pct = (base1 - early1) * 100 / height1",
                             "let drift_1ke_pct = (base1 - early1) * 100 / (peak1 - base1) / 4", "drift_1ke_pct"),
-    "leak_sign": ("leak", "il in 0", "il 0 in", "shift_mv"),
+    "leak_sign": ("leak", "il in 0", "il 0 in", "shift_10na_mv"),
+    "leak_least_for_largest": ("leak", "if abs(shift) > abs(largest)", "if abs(shift) < abs(largest)", "shift_max_mv"),
+    "leak_row_at_first_point": ("leak", "alterparam leakage = 0\nalterparam leaking = 1",
+                                "alterparam leakage = 1n\nalterparam leaking = 0", "shift_mv"),
     "noise_charge_2": ("noise", "{1000 * 1.602177e-19", "{2000 * 1.602177e-19", "enc_bare_e"),
     "zout_source_doubled": ("zout", "iout 0 out dc 0 ac 1", "iout 0 out dc 0 ac 2", "zout_kohm"),
     "startup_band_doubled": ("startup", "$target) - 10m", "$target) - 20m", "settle_us"),
@@ -499,6 +509,63 @@ def test_planted_change_is_caught(tmp_path, name):
     log = simulate(tmp_path, bench, reference, plant(deck_text(bench), old, new), cell=cell_of(case))
     found, figures = calibrate(log, expected)
     assert figure in found, describe(figures, expected)
+
+
+# LEAKAGE SWEEP
+REVERSED_SWEEP = ("foreach amps 1n 2n 5n 10n", "foreach amps 10n 5n 2n 1n")
+INJECTED = ("il in 0", "il 0 in")
+
+
+@pytest.mark.parametrize("changes", [[REVERSED_SWEEP], [INJECTED], [INJECTED, REVERSED_SWEEP]],
+                         ids=["reversed", "injected", "injected_reversed"])
+def test_leak_sweep_in_either_order_and_sense(tmp_path, changes):
+    text = deck_text("leak")
+    for old, new in changes:
+        text = plant(text, old, new)
+    expected = expected_leak(sign=-1 if INJECTED in changes else 1)
+    found, figures = calibrate(simulate(tmp_path, "leak", "integrator", text), expected)
+    assert found == [], describe(figures, expected)
+
+
+def test_signed_largest_is_caught_when_injected(tmp_path):
+    # Deliberate test bug: the largest shift keeps its sign, which only shows when the shifts are negative.
+    text = plant(plant(deck_text("leak"), *INJECTED), "let largest = abs($largest)", "let largest = $largest")
+    expected = expected_leak(sign=-1)
+    found, figures = calibrate(simulate(tmp_path, "leak", "integrator", text), expected)
+    assert found == ["shift_max_mv"], describe(figures, expected)
+
+
+# A second CSA in the same deck with no leakage gives the shift at 5 nA from one plain op.
+SEPARATE_POINT = """CSA output at 5 nA of leakage against a second CSA without leakage
+xdut in out ibias ikrum vdd 0 csa
+xbase inb outb ibiasb ikrumb vdd 0 csa
+vdd vdd 0 {vdd}
+ib ibias 0 300n
+ik ikrum 0 20n
+ibb ibiasb 0 300n
+ikb ikrumb 0 20n
+cd in 0 {cdet}
+cl out 0 {cload}
+cdb inb 0 {cdet}
+clb outb 0 {cload}
+il in 0 dc 5n
+
+.control
+op
+let shift = (v(out) - v(outb)) * 1e3
+echo "shift_mv = $&shift"
+.endc
+.end
+"""
+
+
+def test_sweep_point_matches_a_separate_op_on_the_csa(tmp_path):
+    schematic = (ROOT / "cells" / "csa.spice").read_text()
+    swept = read_figures(simulate(tmp_path / "sweep", "leak", "csa", cell=schematic), {"shift_5na_mv"})
+    separate = read_figures(simulate(tmp_path / "separate", "leak", "csa", SEPARATE_POINT, cell=schematic), {"shift_mv"})
+    assert len(swept.get("shift_5na_mv", [])) == 1 and len(separate.get("shift_mv", [])) == 1, (swept, separate)
+    assert swept["shift_5na_mv"][0] == pytest.approx(separate["shift_mv"][0], rel=0.01, abs=1e-3)
+    assert abs(separate["shift_mv"][0]) > 0.05  # a shift of zero would match anything
 
 
 def test_reversed_pulse_voids_tran(tmp_path):

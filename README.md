@@ -44,7 +44,7 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cell by nam
 | op | operating point, current of the vdd source with both references | idd_ua, baseline_v |
 | ac | -v(out)/v(in) with an AC current into `in` and the loop closed, then v(out)/v(vdd) with the AC source on vdd | gain_db, gbp_mhz, vdd_gain_1k_db, vdd_gain_1m_db |
 | tran | 1 ke-, 4 ke- and 10 ke- pulses, each in its own run 300 us after the operating point. The undershoot is the largest fall below the baseline after the peak, over the height, judged over the first of 4, 16 and 64 us in which the return crosses its baseline and turns, and left out where the baseline drifts by more than 0.1% of the 1 ke- height over as long before the pulse | gain_mv_per_ke, peaking_ns, recovery_us, undershoot_pct (1 ke-), undershoot_10ke_pct, drift_1ke_pct, drift_4ke_pct, drift_10ke_pct, window_1ke_us, window_10ke_us |
-| leak | output at zero and at 10 nA drawn from `in` | shift_mv |
+| leak | output at zero leakage, then with 1, 2, 5 and 10 nA drawn from `in`, each shift signed, and the magnitude at the largest and at the specification's 10 nA point | shift_1na_mv, shift_2na_mv, shift_5na_mv, shift_10na_mv, shift_max_mv, shift_mv |
 | noise | .noise at `out` from 1 Hz to 10 GHz over G_Q from a 1 ke- pulse, without the pad network | output_noise_uv, enc_bare_e |
 | loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py), from 1 µHz to 10 GHz. T must be real and positive at 1 µHz, and the phase is unwrapped from there. A third run's closed-loop output impedance must show the closed loop stable, and every unity crossing is judged against the line that T's turns around −1 set | pm_deg, fc_mhz, low_gain_margin_db and low_gain_margin_mhz (the least loop gain where the phase passes that line below the crossover) |
 | loop_gate | the same with the gates of M4 split from everything else on `in`, a second simulation of the margin | gates, pm_deg, fc_mhz, low_gain_margin_db, low_gain_margin_mhz |
