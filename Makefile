@@ -6,15 +6,23 @@ JOBS ?=
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 TABLE_JOBS = $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all netlist layout signoff test tables tables-sizing equations plots clean
+.PHONY: all netlist layout extracted signoff test tables tables-sizing equations plots clean
 
-all: netlist layout signoff
+all: netlist layout extracted signoff
 
 netlist:
 	$(PYTHON) -m meadow netlist $(DESIGN) -o cells/csa.spice
 
 layout:
 	$(PYTHON) -m meadow layout $(DESIGN)
+
+# Magic's RC extraction, then the same with the vdd and vss wiring merged, which signoff simulates
+extracted:
+	signoff extract signoff/csa.toml csa -D reduced=
+	mkdir -p build/magic
+	cp build/extracted/csa.spice build/magic/csa.spice
+	$(PYTHON) -m meadow reduce build/magic/csa.spice build/reduced/csa.spice
+	signoff extract signoff/csa.toml csa
 
 signoff:
 	signoff run $(JOBS_FLAG) signoff/csa.toml

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from meadow import design as designs
-from meadow import netlist, pdk, predict
+from meadow import netlist, pdk, predict, reduce
 from meadow.design import DesignError
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -74,6 +74,11 @@ def number(text):
     return value
 
 
+def net_of(node):
+    """The net of a piece that an RC extraction cuts it into: NET__SUFFIX belongs to NET."""
+    return node.partition(reduce.PIECE)[0] or node
+
+
 def read(path, cell):
     """The flat extracted subcircuit of a cell: its transistors, capacitors and nets."""
     path = Path(path)
@@ -110,7 +115,7 @@ def read(path, cell):
                         number(value)
                     except ValueError:
                         raise AllowanceError(f"{where}: unreadable value of {key}: {line}") from None
-            model, nodes = (plain[-1], tuple(plain[:-1])) if plain else ("", ())
+            model, nodes = (plain[-1], tuple(net_of(node) for node in plain[:-1])) if plain else ("", ())
             if model in transistors and len(nodes) == 4:
                 devices.append(Transistor(words[0], nodes, model))
             elif model == MIM and len(nodes) == 2:
@@ -123,8 +128,15 @@ def read(path, cell):
                 farads = number(words[3])
             except ValueError:
                 raise AllowanceError(f"{where}: unreadable capacitance: {line}") from None
-            capacitors.append((words[1], words[2], farads))
-            nets.update(words[1:3])
+            capacitors.append((net_of(words[1]), net_of(words[2]), farads))
+            nets.update(net_of(word) for word in words[1:3])
+        elif head.startswith("r") and len(words) == 4:
+            try:
+                number(words[3])
+            except ValueError:
+                raise AllowanceError(f"{where}: unreadable resistance: {line}") from None
+            if net_of(words[1]) != net_of(words[2]):
+                raise AllowanceError(f"{where}: a wiring resistor joins two nets: {line}")
         else:
             raise AllowanceError(f"{where}: unreadable line: {line}")
     if ports is None:

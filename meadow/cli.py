@@ -42,6 +42,18 @@ def allowance_command(arguments):
     allowance.command(arguments)
 
 
+def reduce_command(arguments):
+    from meadow import reduce
+
+    output_file(arguments.output, "reduced netlist")
+    nets = tuple(net for net in arguments.merge.split(",") if net)
+    reduction = reduce.write(arguments.extracted, arguments.output, arguments.cell, nets)
+    for net, count in reduction.resistors.items():
+        print(f"{net}: {count} wiring resistors merged")
+    print(f"{reduction.kept} wiring resistors kept on the other nets, {reduction.capacitors} capacitors shorted")
+    print(f"wrote {arguments.output}")
+
+
 def budget_command(arguments):
     from meadow import budget
 
@@ -222,6 +234,13 @@ def main(argv=None):
     command.add_argument("--corner", default="tt", help="the corner of the operating point of the junctions")
     command.add_argument("--work", default="build/allowance", help="folder of the ngspice run")
     command.set_defaults(run=allowance_command)
+
+    command = commands.add_parser("reduce", help="merge the supply wiring resistance of Magic's RC extraction")
+    command.add_argument("extracted")
+    command.add_argument("output")
+    command.add_argument("--cell", default="csa")
+    command.add_argument("--merge", default="vdd,vss", help="nets whose wiring resistance is merged, with commas")
+    command.set_defaults(run=reduce_command)
 
     command = commands.add_parser("equations", help="figures of a design predicted by the equation layer")
     command.add_argument("design", nargs="?", default="designs/csa.toml")

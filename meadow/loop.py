@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meadow import netlist, pdk
+from meadow import allowance, netlist, pdk, reduce
 
 TRANSISTORS = tuple(pdk.kit().devices.values())
 LOADS = ("sky130_fd_pr__cap_mim_m3_1",)
@@ -48,6 +48,29 @@ def _subcircuit(lines, cell, node):
     return header, end, ports
 
 
+def _merged(lines, node):
+    """The lines with the pieces of node that an RC extraction makes joined into node, and their wiring
+    resistance dropped, so that one probe can open the loop. The resistance dropped is printed."""
+    found, dropped = [], []
+    for line in lines:
+        words = line.split()
+        if words[0][0].upper() == "R" and len(words) >= 4 and all(reduce.net_of(word, (node,)) for word in words[1:3]):
+            dropped.append(words[3])
+            continue
+        found.append(" ".join(word if index == 0 or "=" in word else reduce.net_of(word, (node,)) or word
+                              for index, word in enumerate(words)))
+    if dropped:
+        print(f"loop: {len(dropped)} wiring resistors inside {node} merged, the largest {max(dropped, key=_ohms)} ohm")
+    return found
+
+
+def _ohms(text):
+    try:
+        return allowance.number(text)
+    except ValueError:
+        raise LoopError(f"unreadable resistance {text}") from None
+
+
 def _split(text, cell, node, port, terminals):
     """Moves the transistor terminals that terminals(nodes) names from node to a new port.
 
@@ -56,7 +79,7 @@ def _split(text, cell, node, port, terminals):
     lines = logical_lines(text)
     header, end, ports = _subcircuit(lines, cell, node)
     body, moved, kept = [], 0, 0
-    for line in lines[header + 1:end]:
+    for line in _merged(lines[header + 1:end], node):
         words = line.split()
         kind = words[0][0].upper()
         if kind == "X":

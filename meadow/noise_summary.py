@@ -6,6 +6,7 @@ import tempfile
 from pathlib import Path
 
 from meadow import netlist, pdk
+from meadow.allowance import net_of
 from meadow.equations import ELECTRON
 
 MODELS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5": "pfet"}
@@ -13,6 +14,8 @@ DUMMIES = "dummies"
 TOTAL = re.compile(r"^onoise_total = (?P<value>\S+)$")
 INSTANCE = re.compile(r"^onoise_total\.m\.xdut\.(?P<name>[a-z0-9_]+)\.m(?P<model>sky130_fd_pr__[np]fet_g5v0d10v5)"
                       r"(?P<part>\.[a-z0-9]+)? = (?P<value>\S+)$")
+WIRE = re.compile(r"^onoise_total_r\.xdut\.(?P<name>r[a-z0-9_]+?)(?P<part>_1overf|_thermal)? = (?P<value>\S+)$")
+WIRING = "wiring"  # the resistance of an RC extraction
 GAIN = re.compile(r"^gq_mv_per_ke = (?P<value>\S+)$")
 
 
@@ -63,7 +66,7 @@ def instances(text, cell="csa"):
             w, l = float(values["w"]), float(values["l"])
         except (KeyError, ValueError):
             raise SummaryError(f"line {number}: no readable w and l: {line.strip()}") from None
-        found[head] = Instance(head, MODELS[words[5]], *(word.lower() for word in words[1:5]), w, l)
+        found[head] = Instance(head, MODELS[words[5]], *(net_of(word).lower() for word in words[1:5]), w, l)
     if not found:
         raise SummaryError(f"no transistor in subcircuit {cell}")
     return found
@@ -129,7 +132,7 @@ def _value(match, line):
 
 def parse(output, owners):
     """G_Q and the noise of each design device from the deck's output; owners maps instances to devices."""
-    total, gain, noise = None, None, {}
+    total, gain, noise, wires = None, None, {}, {}
     for line in output.splitlines():
         line = line.strip()
         if line.startswith("gq_mv_per_ke"):
@@ -139,11 +142,16 @@ def parse(output, owners):
             gain = _value(match, line) * 1e-3 / (1000 * ELECTRON)
         if not line.startswith("onoise_total"):
             continue
-        match = TOTAL.match(line) or INSTANCE.match(line)
+        match = TOTAL.match(line) or INSTANCE.match(line) or WIRE.match(line)
         if not match:
             raise SummaryError(f"unreadable noise summary line: {line}")
         if "name" not in match.groupdict():
             total = _value(match, line) ** 2
+        elif match.re is WIRE:
+            if match.group("part") is None:
+                if match.group("name") in wires:
+                    raise SummaryError(f"{match.group('name')} is listed twice in the noise summary")
+                wires[match.group("name")] = _value(match, line) ** 2
         elif match.group("part") is None:
             name = match.group("name")
             if name in noise:
@@ -161,13 +169,15 @@ def parse(output, owners):
     absent = sorted(set(owners) - set(noise))
     if absent:
         raise SummaryError(f"the noise summary lacks {', '.join(absent)}")
-    listed = sum(noise.values())
-    # the transistors are the only noisy elements, so their parts must add up to the total
+    listed = sum(noise.values()) + sum(wires.values())
+    # the transistors and the wiring resistors are the only noisy elements, so their parts must add up to the total
     if not math.isclose(listed, total, rel_tol=0.01):
         raise SummaryError(f"the instances add up to {listed:.4g} V^2 against a total of {total:.4g} V^2")
     devices = {}
     for name, value in noise.items():
         devices[owners[name]] = devices.get(owners[name], 0.0) + value
+    if wires:
+        devices[WIRING] = sum(wires.values())
     return Summary(gain, total, devices)
 
 

@@ -105,6 +105,26 @@ def test_junctions_land_on_their_nets():
     assert swapped["tail"] == 2.0 and swapped["in"] == 20.0
 
 
+def test_pieces_of_an_rc_extraction_land_on_their_nets(tmp_path):
+    text = SMALL.read_text().replace("Cw0 in vss", "Cw0 in__label0xt1 vss__label5xt0").replace(
+        "Cw4 fold vdd", "Cw4 fold__a_1t0 vdd__label4xn3")
+    text = text.replace(".ends csa", "Rw0 in in__label0xt1 210.5\nRw1 fold fold__a_1t0 12\n.ends csa")
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    wires = allowance.wiring(allowance.read(path, "csa"))
+    assert wires["in"] == pytest.approx(7e-15) and wires["fold"] == pytest.approx(14e-15)
+    assert not any("__" in net for net in wires)
+
+
+@pytest.mark.parametrize("line, message", [("Rw0 in fold 210.5", "a wiring resistor joins two nets"),
+                                           ("Rw0 in in__label0xt1 2x0", "unreadable resistance")])
+def test_garbled_wiring_resistor_fails(tmp_path, line, message):
+    path = tmp_path / "extracted.spice"
+    path.write_text(SMALL.read_text().replace(".ends csa", f"{line}\n.ends csa"))
+    with pytest.raises(allowance.AllowanceError, match=message):
+        allowance.read(path, "csa")
+
+
 # UNREADABLE INPUT
 def variant(tmp_path, change):
     path = tmp_path / "extracted.spice"

@@ -44,6 +44,34 @@ def test_garbled_netlists_fail(root, change, message):
         loop.split_output(text, "amp")
 
 
+# An RC extraction cuts out into pieces joined by wiring resistors
+PIECES = [("Xp1 out bias", "Xp1 out__label1xt0 bias"), ("Xn3 out\n", "Xn3 out__label1xt1\n"),
+          ("C1 out vss", "C1 out__label1xt1 vss"),
+          (".ends amp", "Rw0 out out__label1xt0 80.0\nRw1 out out__label1xt1 109.1\nRw2 fold fold__a_1t0 12\n.ends amp")]
+
+
+def pieces(text):
+    for old, new in PIECES:
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+def test_pieces_of_the_split_net_are_merged(root, capsys):
+    text, drivers = loop.split_output(pieces(read(root)), "amp")
+    assert drivers == 2
+    assert "Xp1 loop_drive bias fold vdd" in text and "Xn3 loop_drive bias nc vss" in text
+    assert "C1 out vss 1.5f" in text and "Rw2 fold fold__a_1t0 12" in text
+    assert "Rw0" not in text and "Rw1" not in text
+    assert "2 wiring resistors inside out merged, the largest 109.1 ohm" in capsys.readouterr().out
+
+
+def test_resistor_from_a_piece_to_another_net_fails(root):
+    text = pieces(read(root)).replace("Rw1 out out__label1xt1", "Rw1 nc out__label1xt1")
+    with pytest.raises(loop.LoopError, match="unexpected element on out"):
+        loop.split_output(text, "amp")
+
+
 def test_continuation_first_fails():
     with pytest.raises(loop.LoopError, match="continuation"):
         loop.logical_lines("+ out in\n")

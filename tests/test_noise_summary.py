@@ -119,6 +119,32 @@ def test_summary_sums_fingers_and_reads_g_q():
                                         / noise_summary.ELECTRON)
 
 
+def wires(values):
+    return "".join(f"onoise_total_r.xdut.{name} = {value:.6e}\nonoise_total_r.xdut.{name}_thermal = {value:.6e}\n"
+                   f"onoise_total_r.xdut.{name}_1overf = 0.000000e+00\n" for name, value in values.items())
+
+
+def test_wiring_resistors_are_summed_as_wiring():
+    devices = {"x0": 3e-4, "x1": 4e-4, "x2": 1e-4, "x3": 0.0}
+    resistors = {"rw0": 2e-5, "rw1": 1e-5}
+    total = (sum(value ** 2 for value in devices.values()) + sum(value ** 2 for value in resistors.values())) ** 0.5
+    found = noise_summary.parse(summary_text(devices, total=total) + wires(resistors), owners())
+    assert found.devices[noise_summary.WIRING] == pytest.approx(5e-10)
+    assert found.devices["m4"] == pytest.approx(25e-8)
+
+
+def test_wiring_resistor_listed_twice_fails():
+    devices = {"x0": 3e-4, "x1": 4e-4, "x2": 1e-4, "x3": 0.0}
+    text = summary_text(devices) + wires({"rw0": 1e-9}) + "onoise_total_r.xdut.rw0 = 1e-9\n"
+    with pytest.raises(SummaryError, match="listed twice"):
+        noise_summary.parse(text, owners())
+
+
+def test_pieces_of_extracted_nets_map_to_their_devices():
+    text = EXTRACTED.replace("X1 fold in vss", "X1 fold__a_1t0 in__label0xt2 vss__label5xt1")
+    assert noise_summary.mapping(noise_summary.instances(SCHEMATIC), noise_summary.instances(text))["x1"] == "m4"
+
+
 @pytest.mark.parametrize("text, message", [
     (summary_text({"x0": 3e-4, "x1": 4e-4, "x2": 1e-4, "x3": 0.0}, total=False), "no total output noise"),
     (summary_text({}, total=1e-3), "no noise of any instance"),
