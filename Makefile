@@ -6,7 +6,7 @@ JOBS ?=
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 TABLE_JOBS = $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all netlist layout signoff test tables tables-sizing equations plots clean
+.PHONY: all netlist layout guardring signoff test tables tables-sizing equations plots clean
 
 all: netlist layout signoff
 
@@ -15,6 +15,9 @@ netlist:
 
 layout:
 	$(PYTHON) -m meadow layout $(DESIGN)
+
+guardring:
+	$(PYTHON) -m meadow guardring build/gds/csa.gds
 
 signoff:
 	signoff run $(JOBS_FLAG) signoff/csa.toml

@@ -42,6 +42,12 @@ def allowance_command(arguments):
     allowance.command(arguments)
 
 
+def guardring_command(arguments):
+    from meadow import guardring
+
+    return guardring.command(arguments)
+
+
 def budget_command(arguments):
     from meadow import budget
 
@@ -211,6 +217,13 @@ def main(argv=None):
     command.add_argument("--tcl-only", action="store_true")
     command.set_defaults(run=layout_command)
 
+    command = commands.add_parser("guardring", help="prove from the GDS that a vss p+ ring encloses the input node")
+    command.add_argument("gds", nargs="?", default="build/gds/csa.gds")
+    command.add_argument("--cell", default=None, help="cell to check (default: the file's stem)")
+    command.add_argument("--net", default="in", help="label of the guarded net")
+    command.add_argument("--ground", default="vss", help="label that the ring's net must carry")
+    command.set_defaults(run=guardring_command)
+
     command = commands.add_parser("budget", help="supply current from the mirror ratios")
     command.add_argument("design", nargs="?", default="designs/csa.toml")
     command.set_defaults(run=budget_command)
@@ -247,7 +260,7 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except (designs.DesignError, pdk.KitError, tables.TableError, equations.EquationError) as error:
         print(f"meadow: {error}", file=sys.stderr)
         return getattr(error, "status", 2)
@@ -256,4 +269,4 @@ def main(argv=None):
         where = f"{error.filename}: " if error.filename else ""
         print(f"meadow: {where}{error.strerror or error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
