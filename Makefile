@@ -6,7 +6,7 @@ JOBS ?=
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 TABLE_JOBS = $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all netlist layout extracted signoff test tables tables-sizing equations plots clean
+.PHONY: all netlist layout extracted guardring signoff test tables tables-sizing equations plots clean
 
 all: netlist layout extracted signoff
 
@@ -23,6 +23,9 @@ extracted:
 	cp build/extracted/csa.spice build/magic/csa.spice
 	$(PYTHON) -m meadow reduce build/magic/csa.spice build/reduced/csa.spice
 	signoff extract signoff/csa.toml csa
+
+guardring:
+	$(PYTHON) -m meadow guardring build/gds/csa.gds
 
 signoff:
 	signoff run $(JOBS_FLAG) signoff/csa.toml
