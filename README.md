@@ -8,27 +8,31 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 
 | Command | What it does |
 |---|---|
-| `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, and runs `signoff run signoff/csa.toml` |
+| `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, extracts it, and runs `signoff run signoff/csa.toml` |
+| `make extracted` | writes Magic's RC extraction to build/magic/csa.spice and the netlist that signoff simulates, with the vdd and vss wiring merged, to build/reduced/csa.spice |
+| `make guardring` | runs the guard-ring check on build/gds/csa.gds |
 | `make test` | runs the tests (pytest) |
 | `make tables` | builds the gm/ID tables on the full grid into build/tables (outside CI) |
 | `make tables-sizing` | builds them on the sizing grid, as CI does |
 | `make equations` | prints the figures that the equation layer predicts for designs/csa.toml at tt, ss and ff |
 | `make plots` | redraws the plots in doc/tables from build/tables |
 | `python3 -m meadow allowance DESIGN EXTRACTED` | holds the extracted wiring and junctions of every node that [parasitics] names against its allowance, and exits 1 on a node above it or more than 5% (at least 0.1 fF) below it, 2 on input it cannot read |
+| `python3 -m meadow guardring GDS` | proves from the GDS alone that a closed p+ tap ring on vss, contacted to met1 all round, encloses every shape of `in` and of its devices (doc/guardring.md), and exits 1 on a fault of the layout, 2 on input it cannot read |
+| `python3 -m meadow reduce EXTRACTED OUTPUT` | joins the pieces of vdd and vss in an RC extraction into their ports and drops the wiring resistance inside them (doc/csa.md, Extraction with wiring resistance) |
 | `python3 -m meadow budget DESIGN` | prints the current of each branch from the mirror ratios and the supply current (idd_ua) |
 
 `make JOBS=N` limits the cores on a shared machine. It is passed to `signoff run -j N` and to `meadow tables --jobs N`, and when JOBS is left empty each of them uses every core.
 
-`make netlist` and `make layout` run the first two steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
+`make netlist`, `make layout` and `make extracted` run the first steps alone. The committed cells/csa.spice must equal what `make netlist` writes, and CI fails when it does not.
 
 The tables are built by `python3 -m meadow tables`, which takes `--device` (nfet, pfet or all), `--corner` (tt, ss, ff, sf, fs or all), `--grid` (sizing or full, from designs/tables.toml) and `--jobs` (ngspice runs at once, one a core by default). They land in build/tables as one file a device and corner, with manifest.json beside them, and meadow.lookup reads them. `python3 -m meadow equations DESIGN` takes `--corner` (a corner of signoff/csa.limits.toml, several with commas, or all), `--tables`, `--schematic` (no wiring or junction allowance) and the input protection as `--rs` (ohm), `--pad-side` and `--input-side` (fF) and `--diode-leakage` (nA). It prints DC gain, GBP, G_Q from (4), from the peak of (3) and from the peak of the linear channel, the error of (4) against the peak of (3) (closed_form_error_pct), h1, h2, ENC with each source's share, the undershoot (the κ_g term, and the linear channel's with the tail capacitance C_T) and the recovery time. meadow/noise_summary.py runs ngspice's per-device noise summary on the schematic or an extracted netlist and groups it by device of the design, and tests/test_noise_summary.py holds the layer's ENC and the shares of the six largest devices against it at tt. `python3 -m meadow.benchmark` times one model load against one ngspice run a point, and `python3 -m meadow.benchmark --accuracy` holds lookups between grid points against direct simulations.
 
 ## Tools
 
-Meadow needs Python 3.11 with Jinja2 and NumPy (Matplotlib for the plots and the tests). .ci/run installs them with
+Meadow needs Python 3.11 with Jinja2, NumPy and KLayout's Python module (Matplotlib for the plots and the tests). .ci/run installs them with
 
 ```
-python3 -m pip install --quiet --disable-pip-version-check "Jinja2>=3.1" "numpy>=1.26" "matplotlib>=3.8" "pytest>=7"
+python3 -m pip install --quiet --disable-pip-version-check "Jinja2>=3.1" "numpy>=1.26" "klayout>=0.30" "matplotlib>=3.8" "pytest>=7"
 ```
 
 It also needs, on PATH, ngspice, Magic, Netgen and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
@@ -48,6 +52,7 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cell by nam
 | noise | .noise at `out` from 1 Hz to 10 GHz over G_Q from a 1 ke- pulse, without the pad network | output_noise_uv, enc_bare_e |
 | loop | double injection at `out` on a copy of the netlist split between the drains that drive `out` and its loads (meadow/loop.py), from 1 µHz to 10 GHz. T must be real and positive at 1 µHz, and the phase is unwrapped from there. A third run's closed-loop output impedance must show the closed loop stable, and every unity crossing is judged against the line that T's turns around −1 set | pm_deg, fc_mhz, low_gain_margin_db and low_gain_margin_mhz (the least loop gain where the phase passes that line below the crossover) |
 | loop_gate | the same with the gates of M4 split from everything else on `in`, a second simulation of the margin | gates, pm_deg, fc_mhz, low_gain_margin_db, low_gain_margin_mhz |
+| mesh | the operating point of Magic's full RC extraction against the netlist with the supply wiring merged (meadow/reduce.py), held by our own row mesh_shift to 1 mV | out_shift_uv, node_shift_uv, idd_change_pct, supply_drop_uv |
 | startup | vdd, ibias and ikrum ramped from zero in 10 us | settle_us, final_mv |
 | zout | closed-loop output impedance at 1 MHz, the source impedance for the mux4 crosstalk bench | zout_kohm |
 

@@ -152,6 +152,30 @@ The 30 mismatch samples at tt give 13.08 to 14.18 mV/ke-, a spread (sigma/mean) 
 
 The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about 7000, and rises back above it near 200 kHz, so the loop is conditionally stable below its crossover. loop.low_gain_margin_db is |T| at the lesser of those passages, so the loop gain would have to fall by about 51 dB there before the loop could oscillate. The supply figures are the gain from vdd to `out`. At 1 kHz it is set by the Krummenacher pair's balance (node K follows vdd through C_K, and the tail-bias leg sees the whole supply step), and at 1 MHz it is only 3.5 to 7.6 dB below unity.
 
+## Extraction with wiring resistance
+
+signoff/csa.toml extracts the cell with `parasitics = "rc"`. Magic's RC extraction of the layout holds 31,021 wiring resistors, and 30,813 of them lie in the vdd and vss nets, most between the same few hundred pieces of the two supplies. With them an op and 30 us of transient at tt took 63 s in ngspice with KLU and 9 min 28 s with its default solver, against 1.3 s and 2.3 s for the capacitance-only netlist, and a whole `signoff run` had not finished the first tran runs after 15 min on four cores. So `make extracted` writes Magic's netlist to build/magic/csa.spice, and `python3 -m meadow reduce` joins the pieces of vdd and vss into their ports and drops the resistance inside them. Every other net keeps its 208 resistors and every capacitor stays. signoff simulates that netlist (`extracted` in signoff/csa.toml), checks that it matches the schematic, and compares its capacitance with its own extraction.
+
+The mesh bench (`python3 -m meadow.reduce build/magic/csa.spice`) runs the operating point of the full and the merged netlists at each corner and prints the largest shift of a node between them. Our own row mesh_shift holds it to 1 mV. At commit 4b977d8 it was 352, 340 and 361 uV at tt, ss and ff, at node K, and the output moved by 214, 214 and 206 uV. The full netlist drops up to 214 uV inside the supplies at 4.46 uA, which is the resistance of li straps and contacts. The supply current changes by less than 0.005%. As a second simulation, a 1 ke- pulse at tt on the full netlist (KLU, 2 min 41 s) gave a peak of 13.5102 mV and 0.448% undershoot, against 13.5109 mV and 0.448% on the merged one. The test of the check itself is a divider whose drops follow by hand (tests/test_reduce.py).
+
+Wiring resistance changes no figure by more than 0.1%. The table gives the capacitance-only extraction against the merged RC extraction, both from `signoff run` at commit 4b977d8 (the first through a study copy of the configuration without `parasitics` and `extracted`).
+
+| Figure | tt, C / RC | ss, C / RC | ff, C / RC |
+|---|---|---|---|
+| op.idd_ua (uA) | 4.464 / 4.464 | 4.453 / 4.453 | 4.475 / 4.475 |
+| ac.gbp_mhz (MHz) | 94.70 / 94.63 | 80.07 / 80.02 | 116.2 / 116.1 |
+| tran.gain_mv_per_ke (mV/ke-) | 13.50 / 13.50 | 11.69 / 11.69 | 15.44 / 15.44 |
+| tran.undershoot_pct (%) | 0.4482 / 0.4481 | 0.4639 / 0.4638 | 0.4360 / 0.4360 |
+| tran.recovery_us (us) | 0.4188 / 0.4188 | 0.6098 / 0.6098 | 0.2299 / 0.2299 |
+| loop.pm_deg (deg) | 68.64 / 68.62 | 70.13 / 70.11 | 64.37 / 64.35 |
+| noise.enc_bare_e (e- rms) | 135.5 / 135.5 | 153.9 / 154.0 | 117.5 / 117.5 |
+| noise.enc_leak_e (e- rms) | 154.8 / 154.8 | 175.9 / 176.0 | 133.1 / 133.2 |
+| leak.shift_mv (mV) | 1.202 / 1.203 | 1.681 / 1.681 | 0.7843 / 0.7844 |
+
+The wiring resistance of `in` is mostly the contacts of M4's gate fingers, about 210 ohm each, and its thermal noise is 0.09% of the output noise power at tt (meadow/noise_summary.py lists it as wiring). Over the 30 mismatch samples the spread is 1.9991%, against 2.0003% without resistance, so the stretch row now passes by a margin far smaller than the figure's own error. The loop benches merge the pieces of the net that they split (8 resistors of `out`, 109 ohm at most), so that one probe opens the loop.
+
+The leak bench steps the leakage through 1, 2, 5 and 10 nA from one baseline. At tt the shift is 0.137, 0.270, 0.642 and 1.202 mV (`signoff sim signoff/csa.toml leak --schematic`, commit 6392ebe), close to linear, and the test of the sweep holds the 5 nA point against a second cell without leakage in the same operating point.
+
 ## Loop gain
 
 The loop bench splits `out` between the drains of M6 and M9 and everything that they drive, and takes T by double injection from 1 uHz to 10 GHz. At the lowest frequency T must be real and positive within 1°, as it is at DC for negative feedback, and the command refuses the run otherwise. The phase is unwrapped from there. A third AC run drives `out` with the loop closed, and the unwrapped phase of that output impedance must end at −90° within 10° at 10 GHz. This shows that the closed loop has no right-half-plane poles, on the condition that the cell with `out` held at AC ground is stable (every loop left in it is a local one: the two boosters and the pair's path from `in` through the tail and node K). Nyquist's criterion then gives the opened loop's right-half-plane poles as twice the turns of T around −1, and the margin at each crossover is taken from the line at −180° plus those turns.
@@ -175,7 +199,7 @@ The figures come from `signoff sim signoff/csa.toml loop loop_gate --corner C --
 
 - The ENC row includes the input pad network, which is not built. Without it ENC is 154 e- at ss, which leaves about 30% for the protection against the 200 e- row.
 - κ_g is 0.28, not 0.15.
-- The sensitivity spread misses its 2% stretch row by 0.0003 points (2.0003%).
+- The sensitivity spread sits on its 2% stretch row (1.9991% with wiring resistance, 2.0003% without).
 - The undershoot row is met with a small margin at ff, where 3 fF more on the tail gives 2.0%.
 - Supply rejection at 1 MHz is poor (3.5 to 7.6 dB) and has no row.
 - Start-up settles, but takes 174 to 283 us, because C_K slews at I_K/2 from vdd at power-up.
