@@ -56,6 +56,13 @@ class Capacitor:
 
 
 @dataclasses.dataclass(frozen=True)
+class Layout:
+    floorplan: str
+    nets: dict  # role: net
+    devices: dict  # role: tuple of device names
+
+
+@dataclasses.dataclass(frozen=True)
 class Design:
     cell: str
     cdet_ff: float
@@ -65,6 +72,7 @@ class Design:
     capacitors: dict
     source: str
     parasitics: dict = dataclasses.field(default_factory=dict)
+    layout: Layout | None = None
 
 
 def nanometres(value, what, error=DesignError):
@@ -145,8 +153,44 @@ MATCHED = [
 ]
 # nodes of the schematic that a parasitic allowance may name, and cf for the coupling across C_F
 PARASITIC_NODES = ["in", "out", "fold", "gp", "nb", "tail", "nk", "cf"]
-TABLES = ["design", "device", "capacitor", "parasitics"]
+TABLES = ["design", "device", "capacitor", "parasitics", "layout"]
 DESIGN_KEYS = ["cell", "cdet_ff", "ibias_na", "ikrum_na"]
+LAYOUT_KEYS = ["floorplan", "nets", "devices"]
+
+
+def _plain(value):
+    return isinstance(value, str) and value.isidentifier()
+
+
+def _layout(table, devices, path):
+    unknown = sorted(set(table) - set(LAYOUT_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: [layout] has unknown keys {unknown} (known: {', '.join(LAYOUT_KEYS)})")
+    if "floorplan" not in table:
+        raise DesignError(f"{path}: [layout] 'floorplan' is missing")
+    if not _plain(table["floorplan"]):
+        raise DesignError(f"{path}: [layout] 'floorplan' must be a plain name, not {table['floorplan']!r}")
+    for key in ("nets", "devices"):
+        if not isinstance(table.get(key, {}), dict):
+            raise DesignError(f"{path}: [layout] '{key}' must be the table [layout.{key}], not {table[key]!r}")
+
+    nets = dict(table.get("nets", {}))
+    for role, net in nets.items():
+        if not _plain(net):
+            raise DesignError(f"{path}: [layout.nets] '{role}' must name one net, not {net!r}")
+
+    roles = {}
+    for role, names in table.get("devices", {}).items():
+        names = [names] if isinstance(names, str) else names
+        if not isinstance(names, list) or not names or not all(_plain(name) for name in names):
+            raise DesignError(f"{path}: [layout.devices] '{role}' must name a device or a list of devices, not {names!r}")
+        unknown = [name for name in names if name not in devices]
+        if unknown:
+            raise DesignError(f"{path}: [layout.devices] '{role}' names {', '.join(unknown)}, not a transistor of the design")
+        if len(set(names)) != len(names):
+            raise DesignError(f"{path}: [layout.devices] '{role}' names a device twice in {names}")
+        roles[role] = tuple(names)
+    return Layout(table["floorplan"], nets, roles)
 
 
 def read_text(path, what, error=DesignError):
@@ -220,5 +264,8 @@ def load(path):
         raise DesignError(f"{path}: [parasitics] names nodes that the schematic does not have: {', '.join(unknown)}")
     parasitics = {node: _number(parasitics, node, "[parasitics]", 0.0, 10000.0) * 1e-15 for node in parasitics}
 
+    # a design without [layout] still renders and sizes, and the layout command refuses it
+    layout = _layout(data["layout"], devices, path) if "layout" in data else None
+
     return Design(cell, _number(top, "cdet_ff", "[design]", 0.0, 1000.0), _number(top, "ibias_na", "[design]", 1.0, 10000.0),
-                  _number(top, "ikrum_na", "[design]", 0.1, 1000.0), devices, capacitors, path.as_posix(), parasitics)
+                  _number(top, "ikrum_na", "[design]", 0.1, 1000.0), devices, capacitors, path.as_posix(), parasitics, layout)

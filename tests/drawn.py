@@ -2,7 +2,7 @@ import dataclasses
 import re
 import struct
 
-from meadow import layout
+from meadow.layout import capacitors, placement, transistors
 
 PLACE_MOS = re.compile(r"^place_mos (\S+) \{([^}]*)\} (nfet|pfet) (\S+) (\S+) (\d+) (\S+) (\S+)$")
 PLACE_MIM = re.compile(r"^place_mim (\S+) \{([^}]*)\} (\S+) (\S+) (\S+) (\S+)$")
@@ -35,19 +35,19 @@ class Placed:
 
     def gates(self):
         """Gate centres of the fingers from left to right, which is the order of the instances."""
-        pitch = self.l + 2 * layout.DIFF_CONTACT
-        centre = self.y - layout.LOW_SHIFT[self.kind]
+        pitch = self.l + 2 * transistors.DIFF_CONTACT
+        centre = self.y - transistors.LOW_SHIFT[self.kind]
         return [(self.x + (2 * index - self.nf + 1) * pitch / 2, centre) for index in range(self.nf)]
 
     def body(self):
         if self.kind == "mim":
-            centre = self.x - layout.CAP_SHIFT
-            return (centre - self.w // 2 - layout.CAP_MARGIN, self.y - self.l // 2 - layout.CAP_MARGIN,
-                    centre + self.w // 2 + layout.CAP_MARGIN, self.y + self.l // 2 + layout.CAP_MARGIN)
-        half = (self.nf * (self.l + 2 * layout.DIFF_CONTACT) + 2 * layout.DIFF_CONTACT) // 2
-        centre = self.y - layout.LOW_SHIFT[self.kind]
-        return (self.x - half, centre - self.w // 2 - layout.POLY_CAP,
-                self.x + half, centre + self.w // 2 + layout.POLY_CONTACT[self.kind] + layout.POLY_END)
+            centre = self.x - capacitors.CAP_SHIFT
+            return (centre - self.w // 2 - capacitors.CAP_MARGIN, self.y - self.l // 2 - capacitors.CAP_MARGIN,
+                    centre + self.w // 2 + capacitors.CAP_MARGIN, self.y + self.l // 2 + capacitors.CAP_MARGIN)
+        half = (self.nf * (self.l + 2 * transistors.DIFF_CONTACT) + 2 * transistors.DIFF_CONTACT) // 2
+        centre = self.y - transistors.LOW_SHIFT[self.kind]
+        return (self.x - half, centre - self.w // 2 - transistors.POLY_CAP,
+                self.x + half, centre + self.w // 2 + transistors.POLY_CONTACT[self.kind] + transistors.POLY_END)
 
 
 @dataclasses.dataclass
@@ -190,7 +190,7 @@ def terminals(plan):
     for row in plan.rows:
         for element in row.elements:
             for terminal in element.terminals():
-                if layout.tied(row, element, terminal):
+                if placement.tied(row, element, terminal):
                     found.append((terminal.net, TERMINAL_LAYERS[terminal.via], terminal.x, row.y + terminal.y))
     return found
 
@@ -381,8 +381,8 @@ def geometry_problems(drawing, cells, top):
             problems.append(f"{item.name}: {len(drawn)} gates drawn, {len(expected)} expected")
             continue
         centre = expected[0][1]
-        low = centre - item.w // 2 - layout.POLY_CAP
-        high = centre + item.w // 2 + layout.POLY_CONTACT[item.kind] + layout.POLY_END
+        low = centre - item.w // 2 - transistors.POLY_CAP
+        high = centre + item.w // 2 + transistors.POLY_CONTACT[item.kind] + transistors.POLY_END
         for (x, y, length, width, poly), (ex, ey) in zip(drawn, expected):
             if (x, y, length, width) != (ex, ey, item.l, item.w):
                 problems.append(f"{item.name}: gate ({x}, {y}) {length} x {width}, expected ({ex}, {ey}) {item.l} x {item.w}")

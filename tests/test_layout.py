@@ -1,6 +1,9 @@
+import ast
 import dataclasses
 import re
 import shutil
+import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -8,9 +11,11 @@ import pytest
 from meadow import design as designs
 from meadow import layout
 from meadow import netlist
+from meadow.layout import common, drawing, floorplans, placement, transistors
+from meadow.layout.floorplans import csa
 
 import drawn
-from design_text import edited
+from design_text import edited, replaced
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -131,7 +136,7 @@ def test_pair_placed_side_by_side_is_caught(design, tmp_path, monkeypatch):
         # Deliberate test bug: the pair's fingers drawn as A A B B.
         return first + second
 
-    monkeypatch.setattr(layout, "interleave", side_by_side)
+    monkeypatch.setattr(placement, "interleave", side_by_side)
     first, second = fingers_of(drawn.read_tcl(write(design, tmp_path)), design)
     problems = drawn.centroid_problems(first, second)
     assert any("not interleaved" in problem for problem in problems), problems
@@ -209,7 +214,7 @@ def test_every_pin_is_on_its_own_net(design, tmp_path):
 
 
 def test_swapped_bias_labels_are_caught(design, tmp_path, monkeypatch):
-    original = layout.pins
+    original = drawing.pins
 
     def swapped(plan):
         # Deliberate test bug: the ibias and ikrum labels on each other's wiring.
@@ -218,7 +223,7 @@ def test_swapped_bias_labels_are_caught(design, tmp_path, monkeypatch):
         return [(names.get(net, net), *rest) for net, *rest in found]
 
     plan = layout.layout_plan(design)
-    monkeypatch.setattr(layout, "pins", swapped)
+    monkeypatch.setattr(drawing, "pins", swapped)
     problems = drawn.port_problems(drawn.read_tcl(layout.tcl(plan, tmp_path / "csa.gds")), plan)
     assert any(problem.startswith("pin ibias is on wiring of ikrum") for problem in problems), problems
     assert any(problem.startswith("pin ikrum is on wiring of ibias") for problem in problems), problems
@@ -272,14 +277,14 @@ def test_guard_ring_encloses_the_input_node(design, tmp_path):
 
 
 def test_missing_guard_ring_is_caught(design, tmp_path, monkeypatch):
-    original = layout.shapes
+    original = drawing.shapes
 
     def without_sides(plan):
         # Deliberate test bug: the guard ring's two upright tap strips are left out.
         found = original(plan)
         return [shape for shape in found if not (shape[0] == "mvpsd" and shape[4] - shape[2] > shape[3] - shape[1])]
 
-    monkeypatch.setattr(layout, "shapes", without_sides)
+    monkeypatch.setattr(drawing, "shapes", without_sides)
     assert guard_problems(design, write(design, tmp_path)) == ["no closed p+ tap ring is drawn"]
 
 
@@ -346,7 +351,7 @@ def test_tail_on_the_left_bus_is_caught(design, monkeypatch):
 def test_fold_devices_share_one_column(design):
     plan = layout.layout_plan(design)
     column = plan.trunk_x["fold"]
-    mos = [element for row in plan.rows for element in row.elements if isinstance(element, layout.Mos)]
+    mos = [element for row in plan.rows for element in row.elements if isinstance(element, transistors.Mos)]
 
     expected = design.devices["m5"].instances()
     sources = [element for element in mos if set(element.instances) & set(expected)]
@@ -369,7 +374,7 @@ def test_spines_keep_clear_of_other_wiring(design):
         for terminal, y, track in drops:
             if terminal.net == net or max(y, track.y) < low - 400 or min(y, track.y) > high + 400:
                 continue
-            assert abs(terminal.x - x) >= layout.SPINE_CLEAR, (net, terminal.net)
+            assert abs(terminal.x - x) >= common.SPINE_CLEAR, (net, terminal.net)
         for row in plan.rows:
             if not low < row.y < high:
                 continue
@@ -382,15 +387,15 @@ def test_spines_keep_clear_of_other_wiring(design):
 
 def test_supply_strips_and_dummies_go_straight_to_the_tap(design):
     plan = layout.layout_plan(design)
-    mos = [(row, element) for row in plan.rows for element in row.elements if isinstance(element, layout.Mos)]
+    mos = [(row, element) for row in plan.rows for element in row.elements if isinstance(element, transistors.Mos)]
     pair = {instance for name in ("m1", "m2") for instance in design.devices[name].instances()}
     pair_rows = {id(row) for row, element in mos if set(element.instances) & pair}
     inputs = [element for _, element in mos if set(element.instances) & set(design.devices["m4"].instances())]
     dummies = [element for _, element in mos if not element.instances]
     assert len(dummies) == 2 * len(pair_rows) + 2 * len(inputs)
     for _, row, element, terminal in plan.wired:
-        if row.tapped and isinstance(element, layout.Mos):
-            assert terminal.net != layout.SUPPLIES[row.kind] or terminal.via != "strip", element.name
+        if row.tapped and isinstance(element, transistors.Mos):
+            assert terminal.net != common.SUPPLIES[row.kind] or terminal.via != "strip", element.name
             assert element.instances, element.name
 
 
@@ -399,7 +404,7 @@ def test_pair_input_strips_face_the_centre(design):
     pair = {instance for name in ("m1", "m2") for instance in design.devices[name].instances()}
     inputs = set(design.devices["m1"].instances())
     array = [element for row in plan.rows for element in row.elements
-             if isinstance(element, layout.Mos) and set(element.instances) & pair]
+             if isinstance(element, transistors.Mos) and set(element.instances) & pair]
     middle = (min(element.x for element in array) + max(element.x for element in array)) / 2
     for element in array:
         if set(element.instances) & inputs:
@@ -454,6 +459,110 @@ def test_loaded_design_that_layout_cannot_draw_is_refused(tmp_path, design_text)
     with pytest.raises(layout.LayoutError, match="device m1: bulk must be vdd"):
         layout.write_tcl(loaded, tmp_path / "csa.tcl", tmp_path / "csa.gds")
     assert not (tmp_path / "csa.tcl").exists()
+
+
+# LAYOUT ROLES
+def test_committed_design_names_its_roles(root):
+    roles = designs.load(root / "designs" / "csa.toml").layout
+    assert roles == designs.Layout("csa", {"guarded": "in", "output": "out"}, {"input": ("m4",), "pair": ("m1", "m2")})
+
+
+def without_layout(text):
+    return text[:text.index("\n# LAYOUT")] + "\n"
+
+
+BAD_ROLES = {
+    "no floorplan": (lambda text: replaced(text, "layout", "floorplan", ""), "[layout] 'floorplan' is missing"),
+    "floorplan not a name": (lambda text: edited(text, "layout", "floorplan", '"csa one"'),
+                             "[layout] 'floorplan' must be a plain name, not 'csa one'"),
+    "unknown key": (lambda text: edited(text, "layout", "flooplan", '"csa"'), "[layout] has unknown keys ['flooplan']"),
+    "unknown pair device": (lambda text: edited(text, "layout.devices", "pair", '["m1", "m15"]'),
+                            "[layout.devices] 'pair' names m15, not a transistor of the design"),
+    "capacitor as input": (lambda text: edited(text, "layout.devices", "input", '"cf"'),
+                           "[layout.devices] 'input' names cf, not a transistor of the design"),
+    "pair twice one device": (lambda text: edited(text, "layout.devices", "pair", '["m1", "m1"]'),
+                              "[layout.devices] 'pair' names a device twice"),
+    "net as a list": (lambda text: edited(text, "layout.nets", "output", '["out"]'),
+                      "[layout.nets] 'output' must name one net, not ['out']"),
+    "nets as a string": (lambda text: without_layout(text) + '[layout]\nfloorplan = "csa"\nnets = "in"\n',
+                         "[layout] 'nets' must be the table [layout.nets], not 'in'"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_ROLES)
+def test_bad_layout_table_is_refused_on_loading(case, tmp_path, design_text):
+    change, message = BAD_ROLES[case]
+    path = tmp_path / "csa.toml"
+    path.write_text(change(design_text))
+    with pytest.raises(designs.DesignError, match=re.escape(f"{path}: {message}")):
+        designs.load(path)
+
+
+UNDRAWABLE_ROLES = {
+    "missing net": (lambda text: replaced(text, "layout.nets", "output", ""),
+                    "[layout.nets] lacks output, which the csa floorplan reads"),
+    "missing device": (lambda text: replaced(text, "layout.devices", "pair", ""),
+                       "[layout.devices] lacks pair, which the csa floorplan reads"),
+    "unknown role": (lambda text: edited(text, "layout.nets", "shielded", '"in"'),
+                     "[layout.nets] has roles ['shielded'] that the csa floorplan does not read"),
+    "unknown net": (lambda text: edited(text, "layout.nets", "guarded", '"inn"'),
+                    "[layout.nets] 'guarded' = 'inn' is not a net of the netlist"),
+    "device for a net": (lambda text: edited(text, "layout.nets", "output", '"m4"'),
+                         "[layout.nets] 'output' = 'm4' is not a net of the netlist"),
+    "two input devices": (lambda text: edited(text, "layout.devices", "input", '["m4", "m9"]'),
+                          "[layout.devices] 'input' names 2 devices, and the csa floorplan takes 1"),
+    "pair of one": (lambda text: edited(text, "layout.devices", "pair", '["m1"]'),
+                    "[layout.devices] 'pair' names 1 devices, and the csa floorplan takes 2"),
+    "unknown floorplan": (lambda text: edited(text, "layout", "floorplan", '"nofloor"'),
+                          "no floorplan named 'nofloor' (known: csa)"),
+    "no layout table": (without_layout, "the design has no [layout] table, so it cannot be drawn"),
+}
+
+
+@pytest.mark.parametrize("case", UNDRAWABLE_ROLES)
+def test_roles_that_the_floorplan_cannot_use_are_refused(case, tmp_path, design_text):
+    change, message = UNDRAWABLE_ROLES[case]
+    path = tmp_path / "csa.toml"
+    path.write_text(change(design_text))
+    loaded = designs.load(path)
+    with pytest.raises(layout.LayoutError, match=re.escape(message)):
+        layout.write_tcl(loaded, tmp_path / "csa.tcl", tmp_path / "csa.gds")
+    assert not (tmp_path / "csa.tcl").exists()
+
+
+def test_role_device_missing_from_an_edited_design_is_refused(design):
+    roles = dataclasses.replace(design.layout, devices={**design.layout.devices, "input": ("m15",)})
+    with pytest.raises(layout.LayoutError, match="'input' names m15, a device that the design does not have"):
+        layout.layout_plan(dataclasses.replace(design, layout=roles))
+
+
+def test_floorplan_is_the_one_that_the_design_names(design, monkeypatch):
+    calls = []
+
+    def recorded(*arguments):
+        calls.append(arguments[0].layout.floorplan)
+        return csa.floorplan(*arguments)
+
+    stand_in = types.SimpleNamespace(NETS=csa.NETS, DEVICES=csa.DEVICES, floorplan=recorded)
+    monkeypatch.setattr(floorplans, "NAMES", [*floorplans.NAMES, "probe"])
+    monkeypatch.setitem(sys.modules, "meadow.layout.floorplans.probe", stand_in)
+    roles = dataclasses.replace(design.layout, floorplan="probe")
+    plan = layout.layout_plan(dataclasses.replace(design, layout=roles))
+    assert calls == ["probe"]
+    assert [element.name for row in plan.rows for element in row.elements] == \
+        [element.name for row in layout.layout_plan(design).rows for element in row.elements]
+
+
+def test_layout_code_names_neither_in_nor_out(root):
+    # The roles reach the floorplan through the design only. Device names are left out of the search,
+    # because m1, m2 and m4 are also metal layers.
+    names = {"in", "out"}
+    found = []
+    for path in sorted((root / "meadow" / "layout").rglob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Constant) and node.value in names:
+                found.append(f"{path.relative_to(root)}:{node.lineno} {node.value!r}")
+    assert found == []
 
 
 # MAGIC

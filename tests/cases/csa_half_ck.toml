@@ -190,3 +190,17 @@ fold = 20.6
 tail = 5.0
 nk = 127.9
 cf = 1.01
+
+# LAYOUT
+# Roles that the floorplan reads: the net inside the guard ring, the output,
+# the input transistor, and the common-centroid pair.
+[layout]
+floorplan = "csa"
+
+[layout.nets]
+guarded = "in"
+output = "out"
+
+[layout.devices]
+input = "m4"
+pair = ["m1", "m2"]

@@ -58,6 +58,8 @@ The same listing at ss 85 °C, ff −40 °C, ss −40 °C and ff 85 °C (at 3.0 
 
 `make layout` writes build/layout/csa.tcl from the same design and netlist, and Magic writes build/gds/csa.gds. The cell is 83.5 um x 133.5 um.
 
+The generator (the package meadow/layout) keeps what every cell shares in primitives: the kit's Magic device generators and their geometry, rows with dummies and taps, the guard ring, the MIM capacitors, the routing channels, spines and trunks, the vias and pins, and the Tcl writer. A floorplan module per cell places the sized devices with these. The [layout] table of the design file picks the floorplan and names the roles that it reads, which for the CSA are the net inside the guard ring (`in`), the output (`out`), the input device (M4) and the pair (M1 and M2). The layout command stops on a role that the floorplan lacks or does not read, and on a device or net that the design or its netlist does not have.
+
 - The input block sits inside a p+ guard ring tied to vss. It holds C_F, M9, M4 (one four-finger device with a dummy at each end), M10 and M11 in one row, the M1/M2 row (M13, dummy, M1, M2, M2, M1, dummy) and the M3 stack folded over two pfet rows.
 - M5's units, M6 and M7 stand in one column directly above M4, so the folding node runs straight up.
 - The other mirrors fill pfet and nfet rows above, and the four capacitors form the top rows.
