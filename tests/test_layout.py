@@ -1,7 +1,9 @@
 import ast
 import dataclasses
 import re
+import os
 import shutil
+import subprocess
 import sys
 import types
 from pathlib import Path
@@ -563,6 +565,19 @@ def test_layout_code_names_neither_in_nor_out(root):
             if isinstance(node, ast.Constant) and node.value in names:
                 found.append(f"{path.relative_to(root)}:{node.lineno} {node.value!r}")
     assert found == []
+
+
+def test_deck_does_not_follow_the_hash_seed(tmp_path, root):
+    # Seeds 1 and 2 gave the trunks in different orders when they came from a set of names.
+    decks = []
+    for seed in ("1", "2"):
+        tcl = tmp_path / f"seed_{seed}.tcl"
+        result = subprocess.run([sys.executable, "-m", "meadow", "layout", "designs/csa.toml", "--tcl-only", "--tcl", str(tcl),
+                                 "--gds", str(tmp_path / "csa.gds")], cwd=root, env=dict(os.environ, PYTHONHASHSEED=seed),
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+        decks.append(tcl.read_text())
+    assert decks[0] == decks[1]
 
 
 # MAGIC

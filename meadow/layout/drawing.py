@@ -53,7 +53,8 @@ def shapes(plan):
             xs.append(plan.trunk_x[track.net])
             vias.via2(found, plan.trunk_x[track.net], track.y)
         found.append(("m3", min(xs) - 250, track.y - TRACK_HALF, max(xs) + 250, track.y + TRACK_HALF))
-    for net in set(spans) | set(plan.trunked):
+    # sorted, because the order of a set of names changes with the hash seed and would reorder the deck
+    for net in sorted(set(spans) | set(plan.trunked)):
         x, (low, high) = plan.trunk_x[net], plan.span(net)
         found.append(("m2", x - 140, low - 250, x + 140, high + 250))
     return sorted(found, key=lambda shape: ORDER.index(shape[0]))
