@@ -64,7 +64,7 @@ No deck names a device, because extraction renumbers them. The vdd gains and the
 
 | Folder | Contents |
 |---|---|
-| meadow/ | the package and its templates |
+| meadow/ | the package and its templates, with the layout generator in meadow/layout (the primitives that every cell shares, and one floorplan a cell in meadow/layout/floorplans) |
 | designs/ | sizing choices, one TOML file a design, and the table grids (tables.toml) |
 | cells/ | generated schematics, each naming the command that wrote it |
 | benches/ | ngspice decks that `signoff` runs |
@@ -84,11 +84,12 @@ Each fault in tests/faults is a patch, whose first lines say that it is a delibe
 | short_in_out | a met1 strap between the `in` and `out` pin trunks | lvs |
 | cut_pair_spacing | one finger of the M1/M2 row moved 0.25 um towards its neighbour | drc |
 | long_tail | the tail's met3 track 40 um longer, 3.7 fF more on the tail | the allowance check, which prints "tail carries …" |
+| no_guard_ring | the guard ring's four tap strips and its via to vss left out | the guard-ring check, which prints "no closed ring …" (DRC and LVS pass on this copy) |
 
-The faults on the pad network and the guard-ring check wait for those parts and stand in signoff/pending.
+The faults on the pad network wait for that cell and stand in signoff/pending.
 
 ## CI
 
-`bash .ci/run` installs the Python packages it uses, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs `make test`, runs `signoff run` on csa, padnet, mux4 and monbuf side by side, and prints signoff/pending. The tests run after the layout, because some of them read its extraction. CI fails when the rendered cells/csa.spice differs from the committed one, and when any run ends in SIGNOFF FAIL or ERROR.
+`bash .ci/run` installs the Python packages it uses, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs the guard-ring check, extracts the CSA with wiring resistance, runs `make test`, runs `signoff run` on csa, padnet, mux4 and monbuf side by side, and prints signoff/pending. The tests run after the layout, because some of them read its extraction. CI fails when the rendered cells/csa.spice differs from the committed one, and when any run ends in SIGNOFF FAIL or ERROR.
 
 A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, ../shared beside it without write bits) took 8 min 24 s on 2026-12-23 at commit a7c5610, against the 45 min budget. The tests took 3 min 27 s of that (687 tests). The sizing-grid tables, which hold the drain and source charge rows, take about 3 min 30 s. At the commit that added the bench calibration (d7e853e) the same run took 7 min 9 s.
