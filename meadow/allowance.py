@@ -74,38 +74,18 @@ def number(text):
     return value
 
 
-def net_of(node):
-    """The net of a piece that an RC extraction cuts it into: NET__SUFFIX belongs to NET."""
-    return node.partition(reduce.PIECE)[0] or node
-
-
 def read(path, cell):
     """The flat extracted subcircuit of a cell: its transistors, capacitors and nets."""
     path = Path(path)
     text = designs.read_text(path, "extracted netlist", AllowanceError)
 
     transistors = pdk.kit().devices.values()
-    ports, devices, capacitors, nets = None, [], [], set()
-    closed = False
-    for index, line in netlist.logical_lines(text, AllowanceError, path):
+    ports, body = netlist.subcircuit(text, cell, AllowanceError, path)
+    devices, capacitors, nets = [], [], set(ports)
+    for index, line in body:
         words = line.split()
         where = f"{path}:{index}"
         head = words[0].lower()
-        if ports is None or closed:
-            if head == ".subckt" and ports is None:
-                if len(words) < 2 or words[1] != cell:
-                    raise AllowanceError(f"{where}: subcircuit {words[1] if len(words) > 1 else ''!r} is not the "
-                                         f"cell {cell}")
-                ports = tuple(words[2:])
-                nets.update(ports)
-            elif head == ".end" and closed:
-                pass
-            else:
-                raise AllowanceError(f"{where}: unreadable line outside the subcircuit {cell}: {line}")
-            continue
-        if head == ".ends":
-            closed = True
-            continue
         if head.startswith("x"):
             plain = [word for word in words[1:] if "=" not in word]
             for word in words[1:]:
@@ -115,7 +95,7 @@ def read(path, cell):
                         number(value)
                     except ValueError:
                         raise AllowanceError(f"{where}: unreadable value of {key}: {line}") from None
-            model, nodes = (plain[-1], tuple(net_of(node) for node in plain[:-1])) if plain else ("", ())
+            model, nodes = (plain[-1], tuple(reduce.piece_net(node) for node in plain[:-1])) if plain else ("", ())
             if model in transistors and len(nodes) == 4:
                 devices.append(Transistor(words[0], nodes, model))
             elif model == MIM and len(nodes) == 2:
@@ -128,21 +108,17 @@ def read(path, cell):
                 farads = number(words[3])
             except ValueError:
                 raise AllowanceError(f"{where}: unreadable capacitance: {line}") from None
-            capacitors.append((net_of(words[1]), net_of(words[2]), farads))
-            nets.update(net_of(word) for word in words[1:3])
+            capacitors.append((reduce.piece_net(words[1]), reduce.piece_net(words[2]), farads))
+            nets.update(reduce.piece_net(word) for word in words[1:3])
         elif head.startswith("r") and len(words) == 4:
             try:
                 number(words[3])
             except ValueError:
                 raise AllowanceError(f"{where}: unreadable resistance: {line}") from None
-            if net_of(words[1]) != net_of(words[2]):
+            if reduce.piece_net(words[1]) != reduce.piece_net(words[2]):
                 raise AllowanceError(f"{where}: a wiring resistor joins two nets: {line}")
         else:
             raise AllowanceError(f"{where}: unreadable line: {line}")
-    if ports is None:
-        raise AllowanceError(f"{path}: no subcircuit {cell}")
-    if not closed:
-        raise AllowanceError(f"{path}: subcircuit {cell} has no .ends")
     return Extraction(path.as_posix(), cell, ports, tuple(devices), tuple(capacitors), frozenset(nets))
 
 

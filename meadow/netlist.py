@@ -21,6 +21,33 @@ def logical_lines(text, error=ValueError, where="netlist"):
     return found
 
 
+def subcircuit(text, cell, error=ValueError, where="netlist"):
+    """Ports and (line number, line) pairs of the one subcircuit of a flat netlist. Any other line outside it
+    than a closing .end fails."""
+    ports, body, closed = None, [], False
+    for index, line in logical_lines(text, error, where):
+        words = line.split()
+        head = words[0].lower()
+        if ports is None or closed:
+            if head == ".subckt" and ports is None:
+                if len(words) < 2 or words[1] != cell:
+                    name = words[1] if len(words) > 1 else ""
+                    raise error(f"{where}:{index}: subcircuit {name!r} is not the cell {cell}")
+                ports = tuple(words[2:])
+            elif head != ".end" or not closed:
+                raise error(f"{where}:{index}: unreadable line outside the subcircuit {cell}: {line}")
+            continue
+        if head == ".ends":
+            closed = True
+            continue
+        body.append((index, line))
+    if ports is None:
+        raise error(f"{where}: no subcircuit {cell}")
+    if not closed:
+        raise error(f"{where}: subcircuit {cell} has no .ends")
+    return ports, body
+
+
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)

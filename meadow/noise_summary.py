@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 from meadow import netlist, pdk
-from meadow.allowance import net_of
+from meadow.reduce import piece_net
 from meadow.equations import ELECTRON
 
 MODELS = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5": "pfet"}
@@ -66,7 +66,7 @@ def instances(text, cell="csa"):
             w, l = float(values["w"]), float(values["l"])
         except (KeyError, ValueError):
             raise SummaryError(f"line {number}: no readable w and l: {line.strip()}") from None
-        found[head] = Instance(head, MODELS[words[5]], *(net_of(word).lower() for word in words[1:5]), w, l)
+        found[head] = Instance(head, MODELS[words[5]], *(piece_net(word).lower() for word in words[1:5]), w, l)
     if not found:
         raise SummaryError(f"no transistor in subcircuit {cell}")
     return found

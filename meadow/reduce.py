@@ -26,47 +26,35 @@ class Reduction:
     kept: int  # resistors kept on the other nets
 
 
+def piece_net(node):
+    """The net of a piece of it: NET__SUFFIX belongs to NET, and a node without the mark is its own net."""
+    return node.partition(PIECE)[0] or node
+
+
 def net_of(node, nets):
-    for net in nets:
-        if node == net or node.startswith(net + PIECE):
-            return net
-    return None
+    """The net among nets that node is a piece of, or None."""
+    net = piece_net(node)
+    return net if net in nets else None
 
 
 def merge(text, cell, nets=MERGED, where="netlist"):
     """Joins the pieces of each net in nets into one node, dropping the wiring resistance inside it."""
-    lines = netlist.logical_lines(text, ReduceError, where)
-    ports, closed, body = None, False, []
+    ports, lines = netlist.subcircuit(text, cell, ReduceError, where)
+    missing = [net for net in nets if net not in ports]
+    if missing:
+        raise ReduceError(f"{where}: subcircuit {cell} has no port {', '.join(missing)}")
+    body = [f".subckt {cell} {' '.join(ports)}"]
     dropped, shorted, kept = {net: 0 for net in nets}, 0, 0
     for number, line in lines:
         words = line.split()
         head = words[0].lower()
         at = f"{where}:{number}"
-        if head == ".subckt":
-            if ports is not None or len(words) < 2 or words[1] != cell:
-                raise ReduceError(f"{at}: expected one subcircuit {cell}: {line}")
-            ports = words[2:]
-            missing = [net for net in nets if net not in ports]
-            if missing:
-                raise ReduceError(f"{at}: subcircuit {cell} has no port {', '.join(missing)}")
-            body.append(line)
-            continue
-        if head == ".ends":
-            closed = True
-            body.append(line)
-            continue
-        if head == ".end" and closed:
-            body.append(line)
-            continue
-        if ports is None or closed:
-            raise ReduceError(f"{at}: line outside the subcircuit {cell}: {line}")
-
         if head.startswith("r"):
             if len(words) != 4:
                 raise ReduceError(f"{at}: unreadable resistor: {line}")
-            first, second = net_of(words[1], nets), net_of(words[2], nets)
-            if first != second:
+            if piece_net(words[1]) != piece_net(words[2]):
                 raise ReduceError(f"{at}: a resistor joins two nets: {line}")
+            first = net_of(words[1], nets)
             if first is not None:
                 dropped[first] += 1
                 continue
@@ -86,10 +74,7 @@ def merge(text, cell, nets=MERGED, where="netlist"):
             body.append(" ".join(renamed))
         else:
             raise ReduceError(f"{at}: an element that the reduction does not know: {line}")
-    if ports is None:
-        raise ReduceError(f"{where}: no subcircuit {cell}")
-    if not closed:
-        raise ReduceError(f"{where}: subcircuit {cell} has no .ends")
+    body.append(f".ends {cell}")
     if not any(dropped.values()):
         raise ReduceError(f"{where}: no wiring resistance on {', '.join(nets)}, so this is no RC extraction")
     return Reduction("\n".join(body) + "\n", dropped, shorted, kept)

@@ -49,10 +49,11 @@ def test_written_file_names_its_source(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (("Rw9 fold__a_1t0 fold__a_1t1 12.0", "Rw9 fold__a_1t0 vdd__label4xt0 12.0"), "a resistor joins two nets"),
+    (("Rw9 fold__a_1t0 fold__a_1t1 12.0", "Rw9 fold__a_1t0 gp 12.0"), "a resistor joins two nets"),
     (("Rw9 fold__a_1t0 fold__a_1t1 12.0", "Rw9 fold__a_1t0 12.0"), "unreadable resistor"),
     (("C2 fold__a_1t1 vss__label5xt1 3.0f", "C2 fold__a_1t1 3.0f"), "unreadable capacitor"),
     (("C2 fold__a_1t1", "L2 fold__a_1t1"), "does not know"),
-    ((".subckt csa", ".subckt mux4"), "expected one subcircuit csa"),
+    ((".subckt csa", ".subckt mux4"), "subcircuit 'mux4' is not the cell csa"),
     ((" vdd vss\n", " vdd\n"), "has no port vss"),
     ((".ends csa\n", ""), "has no .ends"),
     ((".ends csa\n", ".ends csa\nC9 in vss 1f\n"), "outside the subcircuit"),

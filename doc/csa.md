@@ -158,7 +158,7 @@ The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about
 
 signoff/csa.toml extracts the cell with `parasitics = "rc"`. Magic's RC extraction of the layout holds 31,021 wiring resistors, and 30,813 of them lie in the vdd and vss nets, most between the same few hundred pieces of the two supplies. With them an op and 30 us of transient at tt took 63 s in ngspice with KLU and 9 min 28 s with its default solver, against 1.3 s and 2.3 s for the capacitance-only netlist, and a whole `signoff run` had not finished the first tran runs after 15 min on four cores. So `make extracted` writes Magic's netlist to build/magic/csa.spice, and `python3 -m meadow reduce` joins the pieces of vdd and vss into their ports and drops the resistance inside them. Every other net keeps its 208 resistors and every capacitor stays. signoff simulates that netlist (`extracted` in signoff/csa.toml), checks that it matches the schematic, and compares its capacitance with its own extraction.
 
-The mesh bench (`python3 -m meadow.reduce build/magic/csa.spice`) runs the operating point of the full and the merged netlists at each corner and prints the largest shift of a node between them. Our own row mesh_shift holds it to 1 mV. At commit 4b977d8 it was 352, 340 and 361 uV at tt, ss and ff, at node K, and the output moved by 214, 214 and 206 uV. The full netlist drops up to 214 uV inside the supplies at 4.46 uA, which is the resistance of li straps and contacts. The supply current changes by less than 0.005%. As a second simulation, a 1 ke- pulse at tt on the full netlist (KLU, 2 min 41 s) gave a peak of 13.5102 mV and 0.448% undershoot, against 13.5109 mV and 0.448% on the merged one. The test of the check itself is a divider whose drops follow by hand (tests/test_reduce.py).
+The mesh bench (`python3 -m meadow.reduce build/magic/csa.spice`) runs the operating point of the full and the merged netlists at each corner and prints the largest shift of a node between them. Our own row mesh_shift holds it to 1 mV. At commit 4b977d8 it was 352, 340 and 361 uV at tt, ss and ff, at node K, and the output moved by 214, 214 and 206 uV. The full netlist drops up to 214 uV inside the supplies at 4.46 uA, which we have not traced to its layers. The supply current changes by less than 0.005%. As a second simulation, a separate ngspice deck with the tt models ran a 1 ke- pulse on the full netlist (KLU, 2 min 41 s) and gave a peak of 13.5102 mV and 0.448% undershoot, against 13.5109 mV and 0.448% on the merged one. The test of the check itself is a divider whose drops follow by hand (tests/test_reduce.py).
 
 Wiring resistance changes no figure by more than 0.1%. The table gives the capacitance-only extraction against the merged RC extraction, both from `signoff run` at commit 4b977d8 (the first through a study copy of the configuration without `parasitics` and `extracted`).
 
