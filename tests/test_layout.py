@@ -145,6 +145,14 @@ def test_pair_placed_side_by_side_is_caught(design, tmp_path, monkeypatch):
     assert any("centroids differ" in problem for problem in problems), problems
 
 
+def test_pair_row_that_overflows_is_refused(design, tmp_path, monkeypatch):
+    pack = placement.pack
+    # every element on a row of its own, as if the pair and its tail sink were far too long for one row
+    monkeypatch.setattr(placement, "unbroken", lambda elements, kind, group, length: pack(elements, kind, group, 1, []))
+    with pytest.raises(layout.LayoutError, match="the pair and its tail sink take 2 rows"):
+        write(design, tmp_path)
+
+
 def arrangement(pattern, shift=(0, 0)):
     """Gate centres of a pattern such as "ABBA/BAAB", one row per part, 1 um pitch, B moved by shift."""
     first, second = [], []

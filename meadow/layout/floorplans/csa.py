@@ -92,7 +92,10 @@ def floorplan(design, fets, mims):
             part.rise = tuple(common)
             tail.append([transistors.facing(part, sorted(common)[0], True)])
     placed |= set(sinks)
-    pair_row = placement.unbroken(tail + [array], kind, guard.GROUP, limit)[0]
+    pair_rows = placement.unbroken(tail + [array], kind, guard.GROUP, limit)
+    if len(pair_rows) != 1:
+        raise LayoutError(f"the pair and its tail sink take {len(pair_rows)} rows, and the floorplan draws one")
+    pair_row = pair_rows[0]
     rows.append(pair_row)
 
     # INPUT DEVICE
