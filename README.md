@@ -92,4 +92,4 @@ The faults on the pad network wait for that cell and stand in signoff/pending.
 
 `bash .ci/run` installs the Python packages it uses, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs the guard-ring check, extracts the CSA with wiring resistance, runs `make test`, runs `signoff run` on csa, padnet, mux4 and monbuf side by side, and prints signoff/pending. The tests run after the layout, because some of them read its extraction. CI fails when the rendered cells/csa.spice differs from the committed one, and when any run ends in SIGNOFF FAIL or ERROR.
 
-A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, ../shared beside it without write bits) took 8 min 24 s on 2026-12-23 at commit a7c5610, against the 45 min budget. The tests took 3 min 27 s of that (687 tests). The sizing-grid tables, which hold the drain and source charge rows, take about 3 min 30 s. At the commit that added the bench calibration (d7e853e) the same run took 7 min 9 s.
+A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, ../shared beside it without write bits) took 11 min 2 s on 2026-12-23 at commit 82f5bf3, with the RC extraction, the guard-ring check and five faults on the CSA, against the 45 min budget. The tests took 4 min 5 s of that (780 tests). At commit a7c5610, before these, it took 8 min 24 s. The sizing-grid tables, which hold the drain and source charge rows, take about 3 min 30 s. At the commit that added the bench calibration (d7e853e) the same run took 7 min 9 s.
