@@ -128,7 +128,7 @@ One tran run at tt takes 2.4 s of ngspice on one core, against 1.9 s for the ear
 
 ## Figures after extraction
 
-From `signoff run signoff/csa.toml` and `signoff sim signoff/csa.toml BENCH --corner C --samples 0` on its extracted netlist. The tran rows come from `signoff sim signoff/csa.toml tran --samples 0` with the deck of commit 434be79 (the two crossings with `--at temp=-40` and `--at temp=85 --at vdd=3.0`). The last two columns are crossings that the specification's ranges allow.
+From `signoff run signoff/csa.toml` and `signoff sim signoff/csa.toml BENCH --corner C --samples 0` on its capacitance-only extraction, before the cell was extracted with wiring resistance (see Extraction with wiring resistance for the same figures with it). The tran rows come from `signoff sim signoff/csa.toml tran --samples 0` with the deck of commit 434be79 (the two crossings with `--at temp=-40` and `--at temp=85 --at vdd=3.0`). The last two columns are crossings that the specification's ranges allow.
 
 | Figure | tt | ss | ff | ss, −40 °C | ff, 85 °C, 3.0 V |
 |---|---|---|---|---|---|
