@@ -14,9 +14,6 @@ SHORT_SHARE = 0.05  # an allowance may stand this far above the extraction
 SHORT_FLOOR = 0.1e-15  # or this much on a small node
 ROUNDING = 1e-9  # relative, so that a sum equal to its allowance is not read as above it
 PORTS = ("in", "out", "ibias", "ikrum", "vdd", "vss")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-         "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|abort|\bfailed\b|singular", re.IGNORECASE)
 PRINTED = re.compile(r"^@m\.xdut\.(?P<name>\w+)\.m\S+\[(?P<quantity>capbd|capbs)\] = (?P<value>\S+)\s*$", re.MULTILINE)
 
@@ -64,16 +61,6 @@ class Node:
         return max(SHORT_SHARE * self.allowance, SHORT_FLOOR)
 
 
-def number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    value = float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise ValueError(text)
-    return value
-
-
 def read(path, cell):
     """The flat extracted subcircuit of a cell: its transistors, capacitors and nets."""
     path = Path(path)
@@ -92,7 +79,7 @@ def read(path, cell):
                 if "=" in word:
                     key, _, value = word.partition("=")
                     try:
-                        number(value)
+                        netlist.number(value)
                     except ValueError:
                         raise AllowanceError(f"{where}: unreadable value of {key}: {line}") from None
             model, nodes = (plain[-1], tuple(reduce.piece_net(node) for node in plain[:-1])) if plain else ("", ())
@@ -105,14 +92,14 @@ def read(path, cell):
             nets.update(nodes)
         elif head.startswith("c") and len(words) == 4:
             try:
-                farads = number(words[3])
+                farads = netlist.number(words[3])
             except ValueError:
                 raise AllowanceError(f"{where}: unreadable capacitance: {line}") from None
             capacitors.append((reduce.piece_net(words[1]), reduce.piece_net(words[2]), farads))
             nets.update(reduce.piece_net(word) for word in words[1:3])
         elif head.startswith("r") and len(words) == 4:
             try:
-                number(words[3])
+                netlist.number(words[3])
             except ValueError:
                 raise AllowanceError(f"{where}: unreadable resistance: {line}") from None
             if reduce.piece_net(words[1]) != reduce.piece_net(words[2]):
@@ -180,7 +167,7 @@ def simulate(extraction, corner, design, folder):
     printed = {}
     for match in PRINTED.finditer(output):
         try:
-            printed[match["name"], match["quantity"]] = number(match["value"])
+            printed[match["name"], match["quantity"]] = netlist.number(match["value"])
         except ValueError:
             raise AllowanceError(f"{log}: unreadable {match['quantity']} of {match['name']}") from None
     values = {}

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meadow import allowance, netlist, pdk, reduce
+from meadow import netlist, pdk, reduce
 
 TRANSISTORS = tuple(pdk.kit().devices.values())
 LOADS = ("sky130_fd_pr__cap_mim_m3_1",)
@@ -66,7 +66,7 @@ def _merged(lines, node):
 
 def _ohms(text):
     try:
-        return allowance.number(text)
+        return netlist.number(text)
     except ValueError:
         raise LoopError(f"unreadable resistance {text}") from None
 

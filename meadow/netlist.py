@@ -1,8 +1,26 @@
+import math
+import re
 from pathlib import Path
 
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
+
+
+# SPICE NUMBERS
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+
+
+def number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(text)
+    value = float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
 
 
 def logical_lines(text, error=ValueError, where="netlist"):

@@ -37,6 +37,14 @@ def net_of(node, nets):
     return net if net in nets else None
 
 
+def readable(value):
+    try:
+        netlist.number(value)
+    except ValueError:
+        return False
+    return True
+
+
 def merge(text, cell, nets=MERGED, where="netlist"):
     """Joins the pieces of each net in nets into one node, dropping the wiring resistance inside it."""
     ports, lines = netlist.subcircuit(text, cell, ReduceError, where)
@@ -50,7 +58,7 @@ def merge(text, cell, nets=MERGED, where="netlist"):
         head = words[0].lower()
         at = f"{where}:{number}"
         if head.startswith("r"):
-            if len(words) != 4:
+            if len(words) != 4 or not readable(words[3]):
                 raise ReduceError(f"{at}: unreadable resistor: {line}")
             if piece_net(words[1]) != piece_net(words[2]):
                 raise ReduceError(f"{at}: a resistor joins two nets: {line}")
@@ -61,7 +69,7 @@ def merge(text, cell, nets=MERGED, where="netlist"):
             kept += 1
             body.append(line)
         elif head.startswith("c"):
-            if len(words) != 4:
+            if len(words) != 4 or not readable(words[3]):
                 raise ReduceError(f"{at}: unreadable capacitor: {line}")
             plates = [net_of(word, nets) or word for word in words[1:3]]
             if plates[0] == plates[1]:
@@ -178,7 +186,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         check(options.full)
-    except (ReduceError, rawfile.RawError, KeyError) as error:
+    # a missing ngspice, design or run folder is an OSError
+    except (designs.DesignError, rawfile.RawError, KeyError, OSError) as error:
         print(f"mesh: {error}", file=sys.stderr)
         return 1
     return 0

@@ -52,6 +52,8 @@ def test_written_file_names_its_source(tmp_path):
     (("Rw9 fold__a_1t0 fold__a_1t1 12.0", "Rw9 fold__a_1t0 gp 12.0"), "a resistor joins two nets"),
     (("Rw9 fold__a_1t0 fold__a_1t1 12.0", "Rw9 fold__a_1t0 12.0"), "unreadable resistor"),
     (("C2 fold__a_1t1 vss__label5xt1 3.0f", "C2 fold__a_1t1 3.0f"), "unreadable capacitor"),
+    (("Rw9 fold__a_1t0 fold__a_1t1 12.0", "Rw9 fold__a_1t0 fold__a_1t1 12x0"), "unreadable resistor"),
+    (("C2 fold__a_1t1 vss__label5xt1 3.0f", "C2 fold__a_1t1 vss__label5xt1 three"), "unreadable capacitor"),
     (("C2 fold__a_1t1", "L2 fold__a_1t1"), "does not know"),
     ((".subckt csa", ".subckt mux4"), "subcircuit 'mux4' is not the cell csa"),
     ((" vdd vss\n", " vdd\n"), "has no port vss"),
@@ -159,3 +161,17 @@ def test_check_against_a_divider(tmp_path, monkeypatch, capsys):
     assert float(printed["supply_drop_uv"]) == pytest.approx(current_full * 1e3 * 1e6, rel=1e-3)
     assert float(printed["out_shift_uv"]) == pytest.approx((1.65 - 3.3 * 100 / 201) * 1e6, rel=1e-3)
     assert float(printed["idd_change_pct"]) == pytest.approx((current_reduced / current_full - 1) * 100, rel=1e-3)
+
+
+def test_check_without_its_inputs_fails(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.chdir(ROOT)
+    assert reduce.main([str(PIECES)]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(PIECES))
+    for name, value in (("SIGNOFF_VDD", "3.3"), ("SIGNOFF_CDET", "100f"), ("SIGNOFF_CLOAD", "30f")):
+        monkeypatch.setenv(name, value)
+    assert reduce.main([str(PIECES)]) == 1
+    assert "mesh:" in capsys.readouterr().err
