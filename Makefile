@@ -6,9 +6,9 @@ JOBS ?=
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 TABLE_JOBS = $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: all netlist layout extracted guardring signoff test tables tables-sizing equations plots clean
+.PHONY: all netlist layout extracted guardring views datasheet characterise signoff test tables tables-sizing equations plots clean
 
-all: netlist layout extracted signoff
+all: netlist layout extracted views signoff datasheet
 
 netlist:
 	$(PYTHON) -m meadow netlist $(DESIGN) -o cells/csa.spice
@@ -26,6 +26,15 @@ extracted:
 
 guardring:
 	$(PYTHON) -m meadow guardring build/gds/csa.gds
+
+# symbol, LEF and Verilog-A model, which [[rebuilt]] compares with views/
+views:
+	$(PYTHON) -m meadow views $(DESIGN) --output build/views
+	openvaf build/views/csa.va -o build/views/csa.osdi
+
+# after sign-off, from its report
+datasheet:
+	$(PYTHON) -m meadow datasheet --report build/signoff/csa/report.json --output doc/datasheet_csa.md
 
 signoff:
 	signoff run $(JOBS_FLAG) signoff/csa.toml

@@ -60,6 +60,18 @@ def guardring_command(arguments):
     return guardring.command(arguments)
 
 
+def views_command(arguments):
+    from meadow import views
+
+    return views.command(arguments)
+
+
+def datasheet_command(arguments):
+    from meadow import datasheet
+
+    return datasheet.command(arguments)
+
+
 def budget_command(arguments):
     from meadow import budget
 
@@ -235,6 +247,20 @@ def main(argv=None):
     command.add_argument("--net", default="in", help="label of the guarded net")
     command.add_argument("--ground", default="vss", help="label that the ring's net must carry")
     command.set_defaults(run=guardring_command)
+
+    command = commands.add_parser("views", help="write the symbol, LEF and Verilog-A model of the CSA")
+    command.add_argument("design", nargs="?", default="designs/csa.toml")
+    command.add_argument("--output", default="build/views")
+    command.add_argument("--only", default="", help="some of symbol, lef and veriloga, with commas")
+    command.set_defaults(run=views_command)
+
+    command = commands.add_parser("datasheet", help="write the datasheet from a sign-off run's report")
+    command.add_argument("--report", default="build/signoff/csa/report.json")
+    command.add_argument("--characterised", default="build/characterise",
+                         help="folder of make characterise, shown where present")
+    command.add_argument("--cell", default="csa")
+    command.add_argument("--output", default="doc/datasheet_csa.md")
+    command.set_defaults(run=datasheet_command)
 
     command = commands.add_parser("budget", help="supply current from the mirror ratios")
     command.add_argument("design", nargs="?", default="designs/csa.toml")
