@@ -197,6 +197,26 @@ The loop_gate bench repeats the measurement with the gates of M4 split from ever
 
 The figures come from `signoff sim signoff/csa.toml loop loop_gate --corner C --samples 0` (with `--schematic`, and `--at cload=6e-14` for the last column) at commit 62bfba3. The half-width C_K rows used a copy of the design with C_K at w = 9.5 um, its netlist and layout written to build/ by `python3 -m meadow netlist` and `python3 -m meadow layout`, and a copy of the configuration that points at them. On the schematic the gate split gives the same margins as the output split to the printed digits.
 
+## Views
+
+The cell has two views besides its netlist and layout: an xschem symbol (views/csa.sym) and a LEF abstract (views/csa.lef). `python3 -m meadow views designs/csa.toml --output build/views --only symbol,lef` writes both into build/views, and `make views` writes them with the Verilog-A model. The [[rebuilt]] entries of signoff/csa.toml hold each committed view equal to the one just built.
+
+Both views take the order of the pins from the .subckt line of cells/csa.spice and the direction of each pin from the table under Ports. A supply is the ground when its description starts with "ground" and a power pin when it starts with its voltage. The command stops with exit status 2 when the table is missing, names a pin that the subcircuit does not have or leaves one out, gives a direction other than input, output, inout or supply, or holds a supply that is neither.
+
+| Pin | Symbol | LEF |
+|---|---|---|
+| in | inout, left | INOUT, SIGNAL |
+| out | out, right | OUTPUT, SIGNAL |
+| ibias | in, left | INPUT, SIGNAL |
+| ikrum | in, left | INPUT, SIGNAL |
+| vdd | inout, top | INOUT, POWER |
+| vss | inout, bottom | INOUT, GROUND |
+
+- The symbol is a subcircuit (`format="@name @pinlist @symname"`). xschem lists @pinlist in the order of the pin records in the file, so the writer puts them in the order of the .subckt line, whatever side each is drawn on. Its `spice_sym_def` is a comment, so xschem does not look for a csa.sch and writes no empty .subckt of the cell into a netlist that instances it. The testbench includes cells/csa.spice itself. The test netlists a schematic with one instance (tests/cases/views/csa_instance.sch) in batch xschem, and the instance line lists its nets in the order of the .subckt line.
+- The LEF is written by Magic from build/gds/csa.gds. Each port gets its class and use from the table, and `lef write -hide` gives the pins on their met2 trunks and covers the rest of every layer as obstruction. Magic drops the thick-oxide marker on reading the GDS, and the marker overhangs the rest of the layout by 85 nm on three sides, so the extent of the GDS is set as the cell's fixed bounding box. The abstract is then 83.465 um x 133.5 um with its origin at (−1.92, 2.58) um (`python3 -m meadow views --only lef` on the layout of commit c2f284f). `signoff run signoff/csa.toml --only lef` passes on it.
+
+Every pin is a met2 trunk inside the cell, enclosed by met2 obstruction and covered by the met3 obstruction, so no router can reach a pin from outside the cell. The abstract is true of the layout, and the pins have to be brought to the edge or to a free top metal before the cell is placed by a router.
+
 ## Open points
 
 - The ENC row includes the input pad network, which is not built. Without it ENC is 154 e- at ss, which leaves about 30% for the protection against the 200 e- row.
@@ -208,3 +228,4 @@ The figures come from `signoff sim signoff/csa.toml loop loop_gate --corner C --
 - loop.low_gain_margin_db depends on where the loop is opened once the opened loop has right-half-plane poles. The extracted cell with C_K at half its width gives 89.5 dB at 8.5 kHz at `out` and 49.3 dB at 218 kHz at the gates of M4.
 - The crossings with swapped passives and the fs corner have not been run, because `signoff sim --at` changes only temperature and supply. Of sf, −40 °C, 3.0 V only the tran bench has been run, through a study configuration.
 - The cell misses the 50 um x 50 um stretch rows.
+- The LEF's pins lie inside the cell under obstruction, so a router cannot reach them (see Views).
