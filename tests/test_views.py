@@ -236,8 +236,8 @@ def test_lef_has_one_pin_per_port_on_the_metal_of_its_label(written_lef):
     _, labels = gds_labels(GDS, "csa")
     _, _, pins = lef_macro(written_lef.read_text())
     assert list(pins) == subckt_order()
-    wanted = {"in": ("INOUT", "SIGNAL"), "out": ("OUTPUT", "SIGNAL"), "ibias": ("INPUT", "SIGNAL"),
-              "ikrum": ("INPUT", "SIGNAL"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
+    wanted = {"in": ("INOUT", "ANALOG"), "out": ("OUTPUT", "ANALOG"), "ibias": ("INPUT", "ANALOG"),
+              "ikrum": ("INPUT", "ANALOG"), "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND")}
     for name, pin in pins.items():
         assert (pin.get("DIRECTION"), pin.get("USE")) == wanted[name]
         metals = {metal for metal, _, _ in labels[name]}

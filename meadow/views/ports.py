@@ -17,7 +17,7 @@ class ViewError(designs.DesignError):
 class Port:
     name: str
     direction: str  # one of DIRECTIONS
-    use: str  # signal, power or ground
+    use: str  # analog, power or ground
 
 
 def schematic_path(cell):
@@ -100,7 +100,7 @@ def ports(cell, schematic=None, document=None):
                             f"(known: {', '.join(DIRECTIONS)})")
         if name not in order:
             raise ViewError(f"{document}:{number}: pin {name} is not a port of {cell} in {schematic}")
-        use = "signal"
+        use = "analog"
         if direction == "supply":
             # a supply's description must start with its voltage or with "ground"
             if description.lower().startswith("ground"):

@@ -205,10 +205,10 @@ Both views take the order of the pins from the .subckt line of cells/csa.spice a
 
 | Pin | Symbol | LEF |
 |---|---|---|
-| in | inout, left | INOUT, SIGNAL |
-| out | out, right | OUTPUT, SIGNAL |
-| ibias | in, left | INPUT, SIGNAL |
-| ikrum | in, left | INPUT, SIGNAL |
+| in | inout, left | INOUT, ANALOG |
+| out | out, right | OUTPUT, ANALOG |
+| ibias | in, left | INPUT, ANALOG |
+| ikrum | in, left | INPUT, ANALOG |
 | vdd | inout, top | INOUT, POWER |
 | vss | inout, bottom | INOUT, GROUND |
 
