@@ -24,6 +24,7 @@ BAND = 0.01
 PEAK_TOLERANCE = 0.05
 RETURN_TOLERANCE = 0.10
 SLOPE_TOLERANCE = 0.05
+FITTED_TOLERANCE = 0.005
 ELECTRON = 1.602177e-19
 
 # what the extracted netlist gave at tt, as the writer's measuring deck prints it
@@ -150,8 +151,9 @@ def test_model_gives_the_figures_it_was_fitted_to(tmp_path, osdi, corner):
     header, init = wrapper(osdi)
     text = veriloga.deck(design, corner, header, what="behavioural model")
     model = veriloga.parse(veriloga.run(tmp_path / "model", text, init), wanted)
+    print("; ".join(f"{name} {model[name]:.6g} against {extracted[name]:.6g}" for name in wanted))
     misses = [f"{name}: {model[name]:.5g} against {extracted[name]:.5g}" for name in wanted
-              if abs(model[name] / extracted[name] - 1) > 0.005]
+              if abs(model[name] / extracted[name] - 1) > FITTED_TOLERANCE]
     assert not misses, "; ".join(misses)
 
 
