@@ -197,6 +197,48 @@ The loop_gate bench repeats the measurement with the gates of M4 split from ever
 
 The figures come from `signoff sim signoff/csa.toml loop loop_gate --corner C --samples 0` (with `--schematic`, and `--at cload=6e-14` for the last column) at commit 62bfba3. The half-width C_K rows used a copy of the design with C_K at w = 9.5 um, its netlist and layout written to build/ by `python3 -m meadow netlist` and `python3 -m meadow layout`, and a copy of the configuration that points at them. On the schematic the gate split gives the same margins as the output split to the printed digits.
 
+## Behavioural model
+
+views/csa.va is a Verilog-A model of the cell at tt, for simulations of the system around it. `make views` writes it to build/views/csa.va with `python3 -m meadow views designs/csa.toml --output build/views` (meadow/views/veriloga.py) and compiles it with OpenVAF. The writer runs one ngspice deck on build/reduced/csa.spice at tt with the bench's 100 fF on `in` and 30 fF on `out`. The deck takes the operating point, the open-loop gain of the ac bench and the baseline shift at 10 nA of leakage. It also reads the currents of M13 and M1, which it finds in the extracted netlist by their nets. Every other parameter comes from the design and the equation layer at tt. Each parameter is rounded to four significant digits and carries its source in a comment, so the text depends on no run. The writer stops (exit 2) when the extracted netlist or a table is missing, when ngspice fails, or when a figure of the deck is missing, unreadable or printed twice.
+
+The model holds the charge gain, the rise, the Krummenacher return, the baseline and the leakage compensation:
+
+- Each reference pin is a diode from vdd, I = I_0 exp(gm/ID (V_SG − V_SG0)), with the pin voltage of the extracted cell at the design current and the gm/ID of MPB or MKP.
+- The gain stage is a transconductance gm4, scaled with the current out of `ibias`, behind one pole τ and into `out`. C_out and gm4/A0 load `out`, C_in loads `in`, and C_F joins them. C_out is chosen so that the gain at 1 MHz (164.3) equals the extracted cell's, and τ so that unity gain falls at its GBP (94.63 MHz). The detector and load capacitances stay in the testbench.
+- The tail is I_T = 1.070 I_K, with I_K the current out of `ikrum`. M1 takes I_T (1 − s)/2 out of `in` and M2 takes I_T (1 + s)/2 out of node K, with s = tanh(gm/ID (V_out − V_base)/2 + atanh(1 − 2 share)). At rest M1 carries its share of the tail (0.5524), as in the extracted cell, where the pair's drains sit 1.2 V apart.
+- M14 feeds node K with what M2 takes at rest. Node K carries C_K to vdd and a conductance g_K to its rest voltage. M3 feeds `in` with M1's rest current times exp(gm/ID (V_SG − V_SG0)) of node K.
+- The rest of the supply current is drawn from vdd to vss and scales with the current out of `ibias`, so idd at the design currents equals the extracted cell's.
+
+The model leaves out noise, mismatch, process corners and temperature, supply rejection, the output swing, slewing and the saturation of the cascodes, the input pad network, start-up, the capacitance of the reference pins and the poles of the gain stage above the second. The conductance of M1 and M3 on `in` (2.3 nS) is kept because the operating point of the model does not converge without it.
+
+| Parameter | Value | Source |
+|---|---|---|
+| C_F | 10.26 fF | equation layer, the MIM unit with the in-out coupling |
+| C_in | 60.76 fF | equation layer |
+| C_K | 1.595 pF | equation layer, with the wiring of node K |
+| gm4 | 53.65 uS | equation layer |
+| gm/ID of the pair, of M3 | 18.18, 5.629 | equation layer |
+| gm/ID of MPB, of MKP | 2.052, 11.16 | equation layer |
+| C_out | 11.69 fF | gain at 1 MHz of the extracted cell, less C_F and the 30 fF load |
+| τ | 3.132 ns | GBP of the extracted cell |
+| A0 | 3.787e6 | ac gain at 1 Hz of the extracted cell |
+| V_base, V_in | 1.092 V, 0.7867 V | operating point of the extracted cell |
+| V_SG of `ibias`, `ikrum`, node K | 1.839, 1.052, 1.303 V | operating point of the extracted cell |
+| I_T / I_K, share of M1 | 1.070, 0.5524 | currents of M13 and M1 in the extracted cell |
+| g_K | 1.073 nS | baseline shift of the extracted cell at 10 nA (1.203 mV) |
+| idd | 4.464 uA | operating point of the extracted cell |
+
+tests/test_veriloga.py compiles build/views/csa.va and runs the circuit of the tran bench with the model in place of the cell and with the extracted netlist, after 300 us of settling. The return time is the time from the pulse to the last fall of the output below 1% of its peak. At 10 ke- the transistor level gives 0.4188 us, the recovery_us of the tran bench to four digits, because its undershoot stays inside the 1% band. The test requires the peak within 5% and the return time within 10% of the transistor level's. The figures come from `python3 -m pytest -q -s tests/test_veriloga.py` at commit 9e8d33f, with the model that the same commit writes (the model of commit 53c401c, which has the same text).
+
+| Charge | Peak, model / transistor level | Return time, model / transistor level |
+|---|---|---|
+| 1 ke- | 13.17 / 13.51 mV (−2.5%) | 0.4211 / 0.4069 us (+3.5%) |
+| 10 ke- | 133.7 / 135.8 mV (−1.5%) | 0.4419 / 0.4188 us (+5.5%) |
+
+The same test runs the writer's deck on the model, which gives back every figure that it was fitted to within 0.5% (GBP 94.82 against 94.63 MHz, the rest within 0.03%). As a hand check, the steepest fall of the model's output after 10 ke- (0.8651 V/us at 108.1 mV) is held within 5% against the current that M3 leaves after M1, over C_F, at that height (0.8446 V/us). The first cut of the model fitted C_out to the GBP alone, with the design's I_K and I_K/2 in place of the measured tail and share. Its gain stage had 1.7 times too little gain at the loop's crossover, so the peak came out 14.7% low at 1 ke- (11.52 mV) and 12.4% low at 10 ke- (118.9 mV). With the second pole added the peaks were within 2%, but the return was 11% and 17% slow (0.453 and 0.491 us), because the design's I_K/2 gives M3 10 nA where the extracted cell has 11.8 nA. Taking the tail and the share from the extracted cell gave the figures above. That change also replaced a square law for M3 by the exponential and added the conductance on `in`, for the operating point. The two earlier runs used hand-edited copies of the model ahead of the writer and are not repeated by any test.
+
+We also ran benches/tran.sp in ngspice at tt, once with the model in place of the cell (the wrapper of the test) and once on the extracted netlist, at commit 9e8d33f. The model gives G_Q of 13.19 mV/ke- against 13.50, a peaking time of 37.2 ns against 43, undershoot of 0.51% against 0.45% after 1 ke- and recovery of 0.4419 us against 0.4188 us. The model has one pole above the dominant one, where the cell has the folding node and both boosters, and its rise is 14% early. One tran run of the model takes 0.2 s of ngspice.
+
 ## Open points
 
 - The ENC row includes the input pad network, which is not built. Without it ENC is 154 e- at ss, which leaves about 30% for the protection against the 200 e- row.
@@ -208,3 +250,4 @@ The figures come from `signoff sim signoff/csa.toml loop loop_gate --corner C --
 - loop.low_gain_margin_db depends on where the loop is opened once the opened loop has right-half-plane poles. The extracted cell with C_K at half its width gives 89.5 dB at 8.5 kHz at `out` and 49.3 dB at 218 kHz at the gates of M4.
 - The crossings with swapped passives and the fs corner have not been run, because `signoff sim --at` changes only temperature and supply. Of sf, −40 °C, 3.0 V only the tran bench has been run, through a study configuration.
 - The cell misses the 50 um x 50 um stretch rows.
+- The behavioural model holds tt only, peaks 6 ns early and shows 0.51% of undershoot against the cell's 0.45%.
