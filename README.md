@@ -8,9 +8,10 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 
 | Command | What it does |
 |---|---|
-| `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, extracts it, and runs `signoff run signoff/csa.toml` |
+| `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, extracts it, writes the views, runs `signoff run signoff/csa.toml` and writes the datasheet from its report |
 | `make extracted` | writes Magic's RC extraction to build/magic/csa.spice and the netlist that signoff simulates, with the vdd and vss wiring merged, to build/reduced/csa.spice |
 | `make guardring` | runs the guard-ring check on build/gds/csa.gds |
+| `make views` | writes the xschem symbol, the LEF abstract and the behavioural Verilog-A model of the CSA into build/views and compiles the model with OpenVAF to build/views/csa.osdi. The [[rebuilt]] entries of signoff/csa.toml hold views/ equal to them |
 | `make test` | runs the tests (pytest) |
 | `make tables` | builds the gm/ID tables on the full grid into build/tables (outside CI) |
 | `make tables-sizing` | builds them on the sizing grid, as CI does |
@@ -35,7 +36,7 @@ Meadow needs Python 3.11 with Jinja2, NumPy and KLayout's Python module (Matplot
 python3 -m pip install --quiet --disable-pip-version-check "Jinja2>=3.1" "numpy>=1.26" "klayout>=0.30" "matplotlib>=3.8" "pytest>=7"
 ```
 
-It also needs, on PATH, ngspice, Magic, Netgen and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
+It also needs, on PATH, ngspice, Magic, Netgen, xschem, OpenVAF and `signoff`, the machine's sign-off command, with the sky130A PDK under PDK_ROOT. `signoff run` runs the kit's DRC, LVS, parasitic extraction and our benches on the extracted netlist at the corners of the specification, then prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints.
 
 Every package that the specification names is served on this machine, so no substitute is used.
 
@@ -69,7 +70,8 @@ No deck names a device, because extraction renumbers them. The vdd gains and the
 | cells/ | generated schematics, each naming the command that wrote it |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | configurations, copies of the locked limits, and the pending list |
-| doc/ | design notes and the design review |
+| views/ | the committed symbol, LEF and Verilog-A model of the CSA, each naming the command that wrote it |
+| doc/ | design notes, the datasheet and the design review |
 | tests/ | tests, with cases/ that we write, fixtures/ taken from elsewhere, and faults/ with planted patches |
 
 The limits files under signoff/ are copies of locked files and are never edited here. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
