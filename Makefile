@@ -36,6 +36,10 @@ views:
 datasheet:
 	$(PYTHON) -m meadow datasheet --report build/signoff/csa/report.json --output doc/datasheet_csa.md
 
+# full forms outside CI: 300 mismatch samples, leakage to 100 nA, noise spectra, pulses to 30 ke-
+characterise:
+	$(PYTHON) -m meadow characterise signoff/csa.toml --output build/characterise $(TABLE_JOBS)
+
 signoff:
 	signoff run $(JOBS_FLAG) signoff/csa.toml
 

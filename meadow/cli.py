@@ -72,6 +72,12 @@ def datasheet_command(arguments):
     return datasheet.command(arguments)
 
 
+def characterise_command(arguments):
+    from meadow import characterise
+
+    return characterise.command(arguments)
+
+
 def budget_command(arguments):
     from meadow import budget
 
@@ -261,6 +267,13 @@ def main(argv=None):
     command.add_argument("--cell", default="csa")
     command.add_argument("--output", default="doc/datasheet_csa.md")
     command.set_defaults(run=datasheet_command)
+
+    command = commands.add_parser("characterise", help="the full forms of the benches, outside CI, through signoff sim")
+    command.add_argument("config", nargs="?", default="signoff/csa.toml")
+    command.add_argument("--output", default="build/characterise")
+    command.add_argument("--samples", type=int, default=300, help="mismatch samples of the tran bench at tt")
+    command.add_argument("--jobs", type=int, default=0, help="cores for signoff sim (default: every core)")
+    command.set_defaults(run=characterise_command)
 
     command = commands.add_parser("budget", help="supply current from the mirror ratios")
     command.add_argument("design", nargs="?", default="designs/csa.toml")
