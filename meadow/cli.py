@@ -260,11 +260,20 @@ def main(argv=None):
     command.add_argument("--only", default="", help="some of symbol, lef and veriloga, with commas")
     command.set_defaults(run=views_command)
 
-    command = commands.add_parser("datasheet", help="write the datasheet from a sign-off run's report")
+    command = commands.add_parser("datasheet", help="write the datasheet from a sign-off run's report",
+                                  description="Write the datasheet of a cell from a sign-off run's report.json and "
+                                  "the spec/values.csv and run logs beside it. A report whose recorded inputs no "
+                                  "longer match the tree is named as stale on the first line, and its figures are "
+                                  "still shown.")
     command.add_argument("--report", default="build/signoff/csa/report.json")
     command.add_argument("--characterised", default="build/characterise",
                          help="folder of make characterise, shown where present")
     command.add_argument("--cell", default="csa")
+    command.add_argument("--config", default="signoff/csa.toml", help="sign-off configuration with the rows' limits")
+    command.add_argument("--ports", default="doc/csa.md", help="design note whose section Ports holds the port table")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--no-plots", action="store_true",
+                         help="leave out the plots and the ngspice reruns that they need, for a quick look")
     command.add_argument("--output", default="doc/datasheet_csa.md")
     command.set_defaults(run=datasheet_command)
 

@@ -1,0 +1,2 @@
+Input that the test reports record, with its sha256
+.end

@@ -1,0 +1,7 @@
+# CSA first cut
+
+The ports are described elsewhere.
+
+## Layout
+
+No table here.

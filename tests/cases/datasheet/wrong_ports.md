@@ -1,0 +1,8 @@
+# CSA first cut
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | inout | input |
+| out | output | output |
