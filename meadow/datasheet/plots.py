@@ -194,7 +194,7 @@ def pulses_per_charge(traces, settle, path):
     for panel, (corner, waves) in zip(axes, traces.items()):
         for electrons, (time, volts) in waves.items():
             shown = [(moment - settle) * 1e6 for moment in time]
-            kept = [index for index, moment in enumerate(shown) if -0.5 <= moment <= 4]
+            kept = [index for index, moment in enumerate(shown) if -0.2 <= moment <= 2]
             panel.plot([shown[index] for index in kept],
                        [(volts[index] - volts[0]) * 1e3 / (electrons / 1000) for index in kept],
                        linewidth=1.0, label=f"{electrons // 1000} ke-")
