@@ -20,15 +20,30 @@ class CharacteriseError(designs.DesignError):
     pass
 
 
-def tree_state(root="."):
-    """The commit of HEAD and whether the work tree differs from it."""
+def tree_state(root=".", own=()):
+    """The commit of HEAD and whether the work tree differs from it, leaving out the paths in own."""
     try:
         commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
-                                check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=root,
+                                capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise designs.DesignError(f"git cannot name the commit of {Path(root).resolve()}: {error}") from error
-    return commit.stdout.strip(), bool(status.stdout.strip())
+
+    # git names paths from the top of the work tree
+    top = Path(root).resolve()
+    inside = []
+    for path in map(Path, own):
+        path = path.resolve() if path.is_absolute() else (top / path).resolve()
+        if path.is_relative_to(top):
+            inside.append(path.relative_to(top).as_posix())
+    own = inside
+
+    changed = []
+    for line in status.stdout.splitlines():
+        name = line[3:].split(" -> ")[-1].strip('"').rstrip("/")
+        if not any(name == path or name.startswith(path + "/") for path in own):
+            changed.append(name)
+    return commit.stdout.strip(), bool(changed)
 
 
 def commands(config, output, samples, jobs):

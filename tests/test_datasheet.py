@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from meadow import cli
+from meadow import characterise, cli
 from meadow.datasheet import plots, sources, spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -292,3 +292,21 @@ def test_a_characterisation_with_fewer_samples_than_its_record_fails(case, capsy
     status, _ = write(case)
     assert status == 2
     assert "row sensitivity_mc holds 4 samples, not samples 1 to 300" in capsys.readouterr().err
+
+
+# TREE STATE
+def test_uncommitted_changes_leave_out_the_datasheet_itself(tmp_path):
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "deck.sp").write_text("title\n.end\n")
+    git("add", "deck.sp")
+    git("-c", "user.name=test", "-c", "user.email=test@example.invalid", "commit", "-q", "-m", "deck")
+    own = [tmp_path / "doc" / "sheet.md", tmp_path / "doc" / "sheet"]
+    (tmp_path / "doc" / "sheet").mkdir(parents=True)
+    (tmp_path / "doc" / "sheet.md").write_text("written\n")
+    (tmp_path / "doc" / "sheet" / "plot.png").write_bytes(b"png")
+    assert characterise.tree_state(tmp_path, own)[1] is False
+    (tmp_path / "deck.sp").write_text("title\n* changed\n.end\n")
+    assert characterise.tree_state(tmp_path, own)[1] is True

@@ -157,7 +157,9 @@ def command_line(arguments):
 
 
 def first_line(arguments, report, changed, root="."):
-    commit, dirty = tree_state(root)
+    # the datasheet being written and its plots are not part of the tree that it describes
+    output = Path(arguments.output)
+    commit, dirty = tree_state(root, own=[output, output.parent / output.stem])
     tree = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     count = len(report.inputs)
     if changed:

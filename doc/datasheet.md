@@ -16,7 +16,7 @@ The pending rows that name the CSA or the project's own items are listed with th
 
 ## Checks before writing
 
-The command stops with exit 2, naming the file, when the report is missing, is not JSON, lacks the name, verdict, inputs or spec items, or is the report of another cell. It also stops when values.csv, a run log, the port table or a pending line cannot be read. A report whose recorded inputs no longer match the tree is not refused. It is named as stale on the first line, and a section lists each changed or missing file, because an edition from an older run is still useful while a new run is on its way.
+The command stops with exit 2, naming the file, when the report is missing, is not JSON, lacks the name, verdict, inputs or spec items, or is the report of another cell. It also stops when values.csv, a run log, the port table or a pending line cannot be read. The first line gives the commit of the tree, with "with uncommitted changes" when git shows any change other than the datasheet and its plots. A report whose recorded inputs no longer match the tree is not refused. It is named as stale on the first line, and a section lists each changed or missing file, because an edition from an older run is still useful while a new run is on its way.
 
 ## Plots
 
