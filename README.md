@@ -12,6 +12,8 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 | `make extracted` | writes Magic's RC extraction to build/magic/csa.spice and the netlist that signoff simulates, with the vdd and vss wiring merged, to build/reduced/csa.spice |
 | `make guardring` | runs the guard-ring check on build/gds/csa.gds |
 | `make views` | writes the xschem symbol, the LEF abstract and the behavioural Verilog-A model of the CSA into build/views and compiles the model with OpenVAF to build/views/csa.osdi. The [[rebuilt]] entries of signoff/csa.toml hold views/ equal to them |
+| `make datasheet` | writes doc/datasheet_csa.md and its plots in doc/datasheet_csa from the sign-off report in build/signoff/csa, with the characterisation where build/characterise exists (doc/datasheet.md) |
+| `make characterise` | runs the full forms outside CI through `signoff sim` into build/characterise: 300 mismatch samples, leakage to 100 nA, the noise spectrum, pulses of 1, 4, 10 and 30 ke- at every corner |
 | `make test` | runs the tests (pytest) |
 | `make tables` | builds the gm/ID tables on the full grid into build/tables (outside CI) |
 | `make tables-sizing` | builds them on the sizing grid, as CI does |
