@@ -1,6 +1,6 @@
 # Writing the CSA datasheet
 
-The CSA datasheet is generated, never edited by hand. `make datasheet` runs `python3 -m meadow datasheet` after a sign-off run and writes the datasheet with its plots (PNG files in the folder of the same name beside it). Both are committed together, with the command and the run named on the first line.
+The CSA datasheet is generated and is not edited. `make datasheet` runs `python3 -m meadow datasheet` after a sign-off run and writes the datasheet with its plots (PNG files in the folder of the same name beside it). Both are committed together, with the command and the run named on the first line.
 
 ## Sources
 
