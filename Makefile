@@ -8,7 +8,11 @@ TABLE_JOBS = $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: all netlist layout extracted guardring views datasheet characterise signoff test tables tables-sizing equations plots clean
 
-all: netlist layout extracted views signoff datasheet
+all: build/tables/manifest.json netlist layout extracted views signoff datasheet
+
+# the sizing tables that the views read, when none are built yet
+build/tables/manifest.json:
+	$(PYTHON) -m meadow tables --grid sizing $(TABLE_JOBS)
 
 netlist:
 	$(PYTHON) -m meadow netlist $(DESIGN) -o cells/csa.spice

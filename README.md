@@ -8,7 +8,7 @@ The first cut of the CSA is set directly in designs/csa.toml. The gm/ID tables o
 
 | Command | What it does |
 |---|---|
-| `make` | renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, extracts it, writes the views, runs `signoff run signoff/csa.toml` and writes the datasheet from its report |
+| `make` | builds the sizing tables where build/tables holds none, renders cells/csa.spice for the default 100 fF detector, writes build/gds/csa.gds through Magic, extracts it, writes the views, runs `signoff run signoff/csa.toml` and writes the datasheet from its report |
 | `make extracted` | writes Magic's RC extraction to build/magic/csa.spice and the netlist that signoff simulates, with the vdd and vss wiring merged, to build/reduced/csa.spice |
 | `make guardring` | runs the guard-ring check on build/gds/csa.gds |
 | `make views` | writes the xschem symbol, the LEF abstract and the behavioural Verilog-A model of the CSA into build/views and compiles the model with OpenVAF to build/views/csa.osdi. The [[rebuilt]] entries of signoff/csa.toml hold views/ equal to them |

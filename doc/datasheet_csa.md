@@ -1,4 +1,4 @@
-Written by `python3 -m meadow datasheet --report build/signoff/csa/report.json --output doc/datasheet_csa.md` from build/signoff/csa/report.json (SIGNOFF OPEN), tree at commit 1998b361fbd41bce392261f9978d4c99506fe5c8; the 13 inputs that the report records match the tree.
+Written by `python3 -m meadow datasheet --report build/signoff/csa/report.json --output doc/datasheet_csa.md` from build/signoff/csa/report.json (SIGNOFF OPEN), tree at commit 8a272924320c9b9d423d87d6e8ee7ebf19cfdbe4; the 19 inputs that the report records match the tree.
 
 # CSA datasheet
 
@@ -110,14 +110,14 @@ Output baseline shift against input leakage at each corner, from the leak bench'
 
 ## Characterisation
 
-These figures come from `make characterise` (build/characterise/run.json), run at commit c67d3a784625b0b2648e70d9bdb8f28c4d7b43fe from 2026-12-23T21:36:32+00:00 for 767.1 s. Each form is a `signoff sim` run on the extracted layout, which is not a sign-off. signoff sim exits 1 when a row is missed as well as when a run fails, and every figure below was read from its run's values or log.
+These figures come from `make characterise` (build/characterise/run.json), run at commit a21d6d2acbc0e0b7f7031c17ba47dea8e3403f47 from 2026-12-23T22:01:54+00:00 for 536.2 s. Each form is a `signoff sim` run on the extracted layout, which is not a sign-off. signoff sim exits 1 when a row is missed as well as when a run fails, and every figure below was read from its run's values or log.
 
 | Form | Command | Exit | Seconds |
 |---|---|---|---|
-| mismatch | `signoff sim signoff/csa.toml tran --samples 300 --out build/characterise/mismatch -j 2` | 0 | 734.9 |
-| leak_sweep | `signoff sim signoff/csa.toml leak_sweep --out build/characterise/leak_sweep -j 2` | 0 | 6.3 |
-| noise_spectrum | `signoff sim signoff/csa.toml noise_spectrum --out build/characterise/noise_spectrum -j 2` | 0 | 4.4 |
-| pulses | `signoff sim signoff/csa.toml pulses --out build/characterise/pulses -j 2` | 0 | 21.5 |
+| mismatch | `signoff sim signoff/csa.toml tran --samples 300 --out build/characterise/mismatch -j 3` | 0 | 515.2 |
+| leak_sweep | `signoff sim signoff/csa.toml leak_sweep --out build/characterise/leak_sweep -j 3` | 0 | 6.2 |
+| noise_spectrum | `signoff sim signoff/csa.toml noise_spectrum --out build/characterise/noise_spectrum -j 3` | 0 | 4.8 |
+| pulses | `signoff sim signoff/csa.toml pulses --out build/characterise/pulses -j 3` | 0 | 10.0 |
 
 ### Mismatch, 300 samples
 
@@ -234,9 +234,5 @@ The pending list holds these rows for the CSA and for the project's own items. E
 | meadow known miss noise_summary_extracted | `meadow:miss:noise_summary_extracted` | after extraction at tt the layer gives ENC 135.0 e- against 135.5 e-, but M4's share is 47.4% against 42.6% (3 points allowed) and M13's 12.6% against 15.3% (python3 -m pytest tests/test_noise_summary.py, commit 113a930) |
 | meadow study crossings | `meadow:study:crossings` | ss at -40 C and 3.0 V and ff at 85 C and 3.0 V meet every row that the tran and op benches carry on the extracted netlist (11.81 and 15.43 mV/ke-, undershoot 0.41% and 0.49%, baseline 1.190 and 0.999 V; signoff sim signoff/csa.toml tran op startup --corner ss --at temp=-40 --at vdd=3.0, and ff with temp=85, commit e594027); sf at -40 C and 3.0 V was run with the tran bench only, at each passives corner (undershoot 0.39% to 0.42%, through a study configuration, deck of commit 434be79); ss with low passives, ff with high passives, fs, and every other bench at sf have not been run |
 | meadow study startup | `meadow:study:startup` | the start-up bench settles at tt, ss and ff (233, 283 and 174 us) and at the two crossings above (267 and 204 us) on the extracted netlist (signoff sim, commit e594027); the other four crossings have not been run |
-| meadow view symbol | `meadow:view:symbol` | no symbol yet |
-| meadow view lef | `meadow:view:lef` | no LEF view yet |
-| meadow view veriloga | `meadow:view:veriloga` | no Verilog-A model yet |
-| meadow view datasheet | `meadow:view:datasheet` | no datasheet yet |
 | meadow later release tot_discriminator | `meadow:release:tot_discriminator` | time-over-threshold discriminator is a later release |
 | meadow later release sg13g2_port | `meadow:release:sg13g2_port` | the SG13G2 port is a later release |
