@@ -120,7 +120,7 @@ def model_parameters():
             re.findall(r"^parameter real (\w+) = (\S+);", MODEL.read_text(), re.MULTILINE)}
 
 
-def test_return_slope_by_hand(pulses):
+def test_return_slope_closed_form(pulses):
     """Steepest fall after 10 ke- against the current that the pair leaves M3 to return on C_F.
 
     At the output's height there, the pair gives M1 tail (1 - tanh(gmid_pair v / 2 + atanh(1 - 2 share))) / 2,
@@ -135,11 +135,11 @@ def test_return_slope_by_hand(pulses):
     height = shift[falling][steepest]
     tail = p["tail_ratio"] * p["ikrum0"]
     m1 = tail * (1 - math.tanh(p["gmid_pair"] * height / 2 + math.atanh(1 - 2 * p["share"]))) / 2
-    by_hand = -(tail * p["share"] - m1) / p["cf"]
+    closed_form = -(tail * p["share"] - m1) / p["cf"]
     text = (f"steepest fall {slope[steepest] * 1e-6:.4g} V/us at {height * 1e3:.4g} mV, "
-            f"by hand {by_hand * 1e-6:.4g} V/us")
+            f"closed form {closed_form * 1e-6:.4g} V/us")
     print(text)
-    assert abs(slope[steepest] / by_hand - 1) <= SLOPE_TOLERANCE, text
+    assert abs(slope[steepest] / closed_form - 1) <= SLOPE_TOLERANCE, text
 
 
 # FITTED FIGURES

@@ -158,7 +158,7 @@ The loop gain's phase falls below −180° near 56 kHz at tt, where |T| is about
 
 signoff/csa.toml extracts the cell with `parasitics = "rc"`. Magic's RC extraction of the layout holds 31,021 wiring resistors, and 30,813 of them lie in the vdd and vss nets, most between the same few hundred pieces of the two supplies. With them an op and 30 us of transient at tt took 63 s in ngspice with KLU and 9 min 28 s with its default solver, against 1.3 s and 2.3 s for the capacitance-only netlist, and a whole `signoff run` had not finished the first tran runs after 15 min on four cores. So `make extracted` writes Magic's netlist to build/magic/csa.spice, and `python3 -m meadow reduce` joins the pieces of vdd and vss into their ports and drops the resistance inside them. Every other net keeps its 208 resistors and every capacitor stays. signoff simulates that netlist (`extracted` in signoff/csa.toml), checks that it matches the schematic, and compares its capacitance with its own extraction.
 
-The mesh bench (`python3 -m meadow.reduce build/magic/csa.spice`) runs the operating point of the full and the merged netlists at each corner and prints the largest shift of a node between them. Our own row mesh_shift holds it to 1 mV. At commit 4b977d8 it was 352, 340 and 361 uV at tt, ss and ff, at node K, and the output moved by 214, 214 and 206 uV. The full netlist drops up to 214 uV inside the supplies at 4.46 uA, which we have not traced to its layers. The supply current changes by less than 0.005%. As a second simulation, a separate ngspice deck with the tt models ran a 1 ke- pulse on the full netlist (KLU, 2 min 41 s) and gave a peak of 13.5102 mV and 0.448% undershoot, against 13.5109 mV and 0.448% on the merged one. The test of the check itself is a divider whose drops follow by hand (tests/test_reduce.py).
+The mesh bench (`python3 -m meadow.reduce build/magic/csa.spice`) runs the operating point of the full and the merged netlists at each corner and prints the largest shift of a node between them. Our own row mesh_shift holds it to 1 mV. At commit 4b977d8 it was 352, 340 and 361 uV at tt, ss and ff, at node K, and the output moved by 214, 214 and 206 uV. The full netlist drops up to 214 uV inside the supplies at 4.46 uA, which we have not traced to its layers. The supply current changes by less than 0.005%. As a second simulation, a separate ngspice deck with the tt models ran a 1 ke- pulse on the full netlist (KLU, 2 min 41 s) and gave a peak of 13.5102 mV and 0.448% undershoot, against 13.5109 mV and 0.448% on the merged one. The test of the check itself is a divider whose drops follow in closed form (tests/test_reduce.py).
 
 Wiring resistance changes no figure by more than 0.1%. The table gives the capacitance-only extraction against the merged RC extraction, both from `signoff run` at commit 4b977d8 (the first through a study copy of the configuration without `parasitics` and `extracted`).
 
@@ -255,7 +255,7 @@ tests/test_veriloga.py compiles build/views/csa.va and runs the circuit of the t
 | 1 ke- | 13.17 / 13.51 mV (−2.5%) | 0.4211 / 0.4069 us (+3.5%) |
 | 10 ke- | 133.7 / 135.8 mV (−1.5%) | 0.4419 / 0.4188 us (+5.5%) |
 
-The same test runs the writer's deck on the model, which gives back every figure that it was fitted to within 0.5% (GBP 94.82 against 94.63 MHz, the rest within 0.03%). As a hand check, the steepest fall of the model's output after 10 ke- (0.8651 V/us at 108.1 mV) is held within 5% against the current that M3 leaves after M1, over C_F, at that height (0.8446 V/us). The first cut of the model fitted C_out to the GBP alone, with the design's I_K and I_K/2 in place of the measured tail and share. Its gain stage had 1.7 times too little gain at the loop's crossover, so the peak came out 14.7% low at 1 ke- (11.52 mV) and 12.4% low at 10 ke- (118.9 mV). With the second pole added the peaks were within 2%, but the return was 11% and 17% slow (0.453 and 0.491 us), because the design's I_K/2 gives M3 10 nA where the extracted cell has 11.8 nA. Taking the tail and the share from the extracted cell gave the figures above. That change also replaced a square law for M3 by the exponential and added the conductance on `in`, for the operating point. The two earlier runs used hand-edited copies of the model ahead of the writer and are not repeated by any test.
+The same test runs the writer's deck on the model, which gives back every figure that it was fitted to within 0.5% (GBP 94.82 against 94.63 MHz, the rest within 0.03%). As a check in closed form, the steepest fall of the model's output after 10 ke- (0.8651 V/us at 108.1 mV) is held within 5% against the current that M3 leaves after M1, over C_F, at that height (0.8446 V/us). The first cut of the model fitted C_out to the GBP alone, with the design's I_K and I_K/2 in place of the measured tail and share. Its gain stage had 1.7 times too little gain at the loop's crossover, so the peak came out 14.7% low at 1 ke- (11.52 mV) and 12.4% low at 10 ke- (118.9 mV). With the second pole added the peaks were within 2%, but the return was 11% and 17% slow (0.453 and 0.491 us), because the design's I_K/2 gives M3 10 nA where the extracted cell has 11.8 nA. Taking the tail and the share from the extracted cell gave the figures above. That change also replaced a square law for M3 by the exponential and added the conductance on `in`, for the operating point. The two earlier runs used edited copies of the model ahead of the writer and are not repeated by any test.
 
 We also ran benches/tran.sp in ngspice at tt, once with the model in place of the cell (the wrapper of the test) and once on the extracted netlist, at commit 9e8d33f. The model gives G_Q of 13.19 mV/ke- against 13.50, a peaking time of 37.2 ns against 43, undershoot of 0.51% against 0.45% after 1 ke- and recovery of 0.4419 us against 0.4188 us. The model has one pole above the dominant one, where the cell has the folding node and both boosters, and its rise is 14% early. One tran run of the model takes 0.2 s of ngspice.
 
