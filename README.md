@@ -94,6 +94,6 @@ The faults on the pad network wait for that cell and stand in signoff/pending.
 
 ## CI
 
-`bash .ci/run` installs the Python packages it uses, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs the guard-ring check, extracts the CSA with wiring resistance, runs `make test`, runs `signoff run` on csa, padnet, mux4 and monbuf side by side, and prints signoff/pending. The tests run after the layout, because some of them read its extraction. CI fails when the rendered cells/csa.spice differs from the committed one, and when any run ends in SIGNOFF FAIL or ERROR.
+`bash .ci/run` installs the Python packages it uses, builds the gm/ID tables on the sizing grid, prints the equation layer's figures, renders every netlist and layout, runs the guard-ring check, extracts the CSA with wiring resistance, writes the views, runs `make test`, runs `signoff run` on csa, padnet, mux4 and monbuf side by side, writes the datasheet from the CSA's report into build/datasheet, and prints signoff/pending. The tests run after the layout and the views, because some of them read the extraction and the compiled model. CI fails when the rendered cells/csa.spice differs from the committed one, when any run ends in SIGNOFF FAIL or ERROR, and when the datasheet cannot be written.
 
-A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, ../shared beside it without write bits) took 11 min 2 s on 2026-12-23 at commit 82f5bf3, with the RC extraction, the guard-ring check and five faults on the CSA, against the 45 min budget. The tests took 4 min 5 s of that (780 tests). At commit a7c5610, before these, it took 8 min 24 s. The sizing-grid tables, which hold the drain and source charge rows, take about 3 min 30 s. At the commit that added the bench calibration (d7e853e) the same run took 7 min 9 s.
+A clean clone held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, ../shared beside it without write bits) took 12 min 51 s on 2026-12-23 at commit ef43b8f, with the RC extraction, the guard-ring check, the views, five faults on the CSA and the datasheet, against the 45 min budget. The tests took 4 min 20 s of that (862 tests). At commit 82f5bf3, before the views, it took 11 min 2 s, and at commit a7c5610, before the RC extraction and the guard-ring check, 8 min 24 s. The sizing-grid tables, which hold the drain and source charge rows, take about 3 min 30 s. At the commit that added the bench calibration (d7e853e) the same run took 7 min 9 s.
