@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from meadow import design as designs
+from meadow.gds import read as read_gds
 
 
 class GuardRingError(designs.DesignError):
@@ -20,7 +21,6 @@ UNREAD = {"via4": (71, 44), "met5": (72, 20), "pad": (76, 20)}  # conductors abo
 METALS = {67: "li", 68: "met1", 69: "met2", 70: "met3", 71: "met4"}
 LABEL_TYPES = (5, 16)
 PIN_TYPE = 16
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # CONNECTIVITY
 # Source and drain are diffusion less poly, so a gate does not join them. A via3 on capm lands on the
@@ -71,23 +71,7 @@ def box_text(box, dbu):
 
 # READING
 def read(path, cell):
-    path = Path(path)
-    if not path.exists():
-        raise GuardRingError(f"{path}: no such file")
-    if not path.is_file():
-        raise GuardRingError(f"{path}: not a file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise GuardRingError(f"{path}: not a GDS file (no HEADER record at the start)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GuardRingError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}") from None
-    if not layout.has_cell(cell):
-        names = ", ".join(sorted(top.name for top in layout.top_cells())) or "no cell"
-        raise GuardRingError(f"{path}: no cell {cell} (top cells: {names})")
-    return layout, layout.cell(cell)
+    return read_gds(path, cell, GuardRingError)
 
 
 def regions(layout, top):

@@ -195,7 +195,7 @@ def test_a_missing_run_log_fails(case, capsys):
     assert "noise/ss/run.log: no such file" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("ports, message", [("no_ports.md", "no section Ports"),
+@pytest.mark.parametrize("ports, message", [("no_ports.md", "no Ports section"),
                                             ("wrong_ports.md", "the port table lists in out")])
 def test_a_missing_port_table_fails(case, capsys, ports, message):
     status, _ = write(case, "--ports", str(CASES / ports))

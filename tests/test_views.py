@@ -264,7 +264,7 @@ def test_missing_gds_exits_2(tmp_path, capsys, monkeypatch):
 def test_gds_that_is_not_gds_fails(tmp_path, design):
     gds = tmp_path / "csa.gds"
     gds.write_text("rect met2 0 0 1 1\n")
-    with pytest.raises(ports.ViewError, match="unreadable GDS"):
+    with pytest.raises(ports.ViewError, match="not a GDS file"):
         lef.write(design, tmp_path, gds, SCHEMATIC, DOCUMENT)
 
 

@@ -1,10 +1,8 @@
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from meadow import netlist
+from meadow import netlist, spice
 from meadow.datasheet.sources import DatasheetError, existing, run_figures
 
 SIZE = (6.4, 4.0)  # inches
@@ -63,20 +61,10 @@ def rerun(run, spiceinit, inserts, outputs, work):
     (work / "run.sp").write_text(text)
     shutil.copyfile(cells, work / "cells.spice")
     shutil.copyfile(spiceinit, work / ".spiceinit")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                                timeout=RERUN_SECONDS, env=environment)
-    except FileNotFoundError:
-        raise DatasheetError("ngspice: not found, so the plots cannot be drawn") from None
-    except subprocess.TimeoutExpired:
-        raise DatasheetError(f"the rerun of {deck} took over {RERUN_SECONDS} s") from None
-    output = result.stdout + result.stderr
-    (work / "run.log").write_text(output)
-    errors = [line for line in output.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        shown = errors[0] if errors else f"exit {result.returncode}"
-        raise DatasheetError(f"the rerun of {deck} failed: {shown}")
+        spice.batch(work, "run.sp", DatasheetError, timeout=RERUN_SECONDS, log="run.log", failed=ERROR)
+    except DatasheetError as error:
+        raise DatasheetError(f"the rerun of {deck} failed: {error}") from None
 
     printed, original = run_figures(work / "run.log"), run_figures(log)
     if printed != original:

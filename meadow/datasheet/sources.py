@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from meadow import design as designs
+from meadow.views.ports import port_table
 
 FIGURE_LINE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -229,28 +230,12 @@ def read_config(path, cell):
 
 # PORTS
 def read_ports(path, ports):
-    """The table under the heading Ports, whose first column must list the cell's ports."""
-    path = existing(path, "design note with the port table")
-    lines = path.read_text().splitlines()
-    heading = [index for index, line in enumerate(lines) if re.fullmatch(r"#+\s+Ports\s*", line)]
-    if not heading:
-        raise DatasheetError(f"{path}: no section Ports")
-    table = []
-    for line in lines[heading[0] + 1:]:
-        if line.startswith("#"):
-            break
-        if line.startswith("|"):
-            table.append([cell.strip() for cell in line.strip().strip("|").split("|")])
-        elif table and line.strip():
-            break
-    if len(table) < 3 or not all(set(cell) <= set("-: ") for cell in table[1]):
-        raise DatasheetError(f"{path}: section Ports holds no table")
-    if any(len(row) != len(table[0]) for row in table):
-        raise DatasheetError(f"{path}: a row of the port table has the wrong number of cells")
-    named = [row[0] for row in table[2:]]
+    """The table under the heading Ports, as the views read it, which must list the cell's ports."""
+    rows = port_table(existing(path, "design note with the port table"))
+    named = [name for _, name, _, _ in rows]
     if sorted(named) != sorted(ports):
         raise DatasheetError(f"{path}: the port table lists {' '.join(named)}, the cell has {' '.join(ports)}")
-    return table[0], table[2:]
+    return ["Pin", "Direction", "Description"], [[name, direction, text] for _, name, direction, text in rows]
 
 
 # PENDING

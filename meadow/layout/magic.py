@@ -56,6 +56,25 @@ def tcl(plan, gds_path):
     return "\n".join(lines)
 
 
+def run_batch(script, finished, error=LayoutError):
+    """Magic's output from a batch run of script in its folder, with the log beside it. Without the line
+    finished the run failed."""
+    script = Path(script)
+    log = script.with_suffix(".log")
+    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=script.parent,
+                                env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise error("magic is not on PATH") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if finished not in result.stdout:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise error(f"magic did not finish {script} (exit {result.returncode}); see {log}\n{tail}")
+    return text
+
+
 def run_magic(tcl_path):
     tcl_path = Path(tcl_path)
     text = tcl_path.read_text()
@@ -64,15 +83,10 @@ def run_magic(tcl_path):
         raise LayoutError(f"{tcl_path}: no gds_path line, so it was not written by write_tcl")
     gds = Path(match[1])
     gds.unlink(missing_ok=True)
-    log = tcl_path.with_suffix(".log")
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
     try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl_path.name], cwd=tcl_path.parent,
-                                env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise LayoutError("magic is not on PATH") from None
-    log.write_text(result.stdout + result.stderr)
-    if FINISHED not in result.stdout or not gds.is_file():
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])
-        raise LayoutError(f"magic did not write {gds} (exit {result.returncode}); see {log}\n{tail}")
+        run_batch(tcl_path, FINISHED)
+    except LayoutError as error:
+        raise LayoutError(f"magic did not write {gds}: {error}") from None
+    if not gds.is_file():
+        raise LayoutError(f"magic did not write {gds}; see {tcl_path.with_suffix('.log')}")
     return gds

@@ -1,11 +1,8 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
-import klayout.db as db
-
-from meadow.layout.magic import MAGICRC, PDK_ROOT
+from meadow.gds import read as read_gds
+from meadow.layout import magic
 from meadow.views import ports as cell_ports
 from meadow.views.ports import ViewError
 
@@ -17,18 +14,12 @@ def gds_path(cell):
     return Path("build") / "gds" / f"{cell}.gds"
 
 
-def bounding_box(gds, cell):
+def bounding_box(path, cell):
     """The cell's extent in um, every layer of the GDS included."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ViewError(f"{gds}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    if not layout.has_cell(cell):
-        raise ViewError(f"{gds}: no cell {cell}")
-    box = layout.cell(cell).dbbox()
+    _, top = read_gds(path, cell, ViewError)
+    box = top.dbbox()
     if box.empty():
-        raise ViewError(f"{gds}: cell {cell} is empty")
+        raise ViewError(f"{path}: cell {cell} is empty")
     return box.left, box.bottom, box.right, box.top
 
 
@@ -95,21 +86,13 @@ def write(design, output, gds=None, schematic=None, document=None):
     output = Path(output)
     lef = output / f"{cell}.lef"
     script = output / f"{cell}_lef.tcl"
-    log = output / f"{cell}_lef.log"
     lef.unlink(missing_ok=True)
     script.write_text(tcl(cell, gds, lef, box, found))
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT))
+    log = script.with_suffix(".log")
     try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=output,
-                                env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise ViewError("magic is not on PATH") from None
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    try:
-        if FINISHED not in result.stdout or not lef.is_file():
-            tail = "\n".join(text.splitlines()[-15:])
-            raise ViewError(f"magic did not finish writing {lef} (exit {result.returncode}); see {log}\n{tail}")
+        text = magic.run_batch(script, FINISHED, ViewError)
+        if not lef.is_file():
+            raise ViewError(f"magic did not finish writing {lef}; see {log}")
         if missing := re.search(r"^No port found with name (\S+?)\.?$", text, re.M):
             raise ViewError(f"{gds}: port {missing[1]} has no label in cell {cell}; see {log}")
         check(lef, found, box)

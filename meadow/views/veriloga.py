@@ -1,10 +1,9 @@
 import dataclasses
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from meadow import netlist, operating, pdk, predict, reduce
+from meadow import netlist, operating, pdk, predict, reduce, spice
 from meadow import design as designs
 
 EXTRACTED = "build/reduced/csa.spice"
@@ -15,6 +14,7 @@ DIGITS = 4
 SPOT_HZ = 1e6  # the gain-bandwidth product of the dominant pole is read here
 FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$", re.MULTILINE)
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|abort|\bfailed\b|singular|no such vector", re.IGNORECASE)
+WARNING = re.compile(r"^warning", re.IGNORECASE)
 
 # pair and tail devices found in the extracted netlist by their nets: kind, gate, drain and source
 PROBES = {
@@ -75,23 +75,9 @@ def run(folder, text, init, name="measure"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join([*init, "set num_threads=1"]) + "\n")
     (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=600)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not installed on this machine") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"ngspice ran past 600 s on {folder / (name + '.sp')}") from None
-    output = result.stdout + result.stderr
-    log = folder / f"{name}.log"
-    log.write_text(output)
     # ngspice warns of each failed homotopy step on its way to an operating point, so warnings pass
-    errors = [line.strip() for line in output.splitlines()
-              if ERROR_LINE.search(line) and not line.lower().startswith("warning")]
-    if result.returncode != 0 or errors:
-        raise ModelError(f"ngspice failed on {folder / (name + '.sp')} "
-                         f"({errors[0] if errors else f'exit {result.returncode}'}); see {log}")
-    return output
+    return spice.batch(folder, f"{name}.sp", ModelError, timeout=600, log=f"{name}.log", failed=ERROR_LINE,
+                       excused=WARNING)
 
 
 def parse(output, names, where="ngspice output"):
